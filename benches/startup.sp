@@ -1,16 +1,18 @@
-gyrstrip startup: settling after a 10 us supply ramp
+gyrstrip startup: settling after a supply ramp
 .include ../cells/gyr_core.spice
 .include ../cells/gyr_channel.spice
 .include testbench.inc
-.param cdet=10p sensor_cdet={cdet} leak_dc={ileak}
+.param ramp=10u
+.param cdet=10p sensor_cdet={cdet} leak_dc={ileak} ramp_time={ramp}
 
 xchannel in out vcon ibias sha0 sha1 sha2 vdd_pre vdd vss gyr_channel
 
 * settled reference hit at 1 us, then check hits 20 us and 60 us after the ramp
 Iq_reference 0 qnode PULSE(0 {reference_on*qmip/10n} 1u 1n 1n 9n 1)
 .param reference_on=1
-Iq_early 0 qnode PULSE(0 {(1-reference_on)*qmip/10n} 30u 1n 1n 9n 1)
-Iq_late 0 qnode PULSE(0 {(1-reference_on)*qmip/10n} 70u 1n 1n 9n 1)
+Iq_early 0 qnode PULSE(0 {(1-reference_on)*qmip/10n} {ramp + 20u} 1n 1n 9n 1)
+Iq_late 0 qnode PULSE(0 {(1-reference_on)*qmip/10n} {ramp + 60u} 1n 1n 9n 1)
+.csparam tstop={ramp + 62u}
 
 .control
 set wr_singlescale
@@ -24,7 +26,7 @@ alterparam vboard_start=0
 alterparam reference_on=0
 reset
 save v(out) i(vq) v(board)
-tran 1n 72u 0 2n uic
+tran 1n $&tstop 0 2n uic
 wrdata startup_ramp.dat v(out) i(vq) v(board)
 .endc
 .end
