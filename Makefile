@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: sim bench test pytest signoff pending lock rail-check clean
+.PHONY: sim bench test pytest signoff pending lock rail-check crossings crossing-runs clean
 
 # the whole channel at tt, with its figures
 sim:
@@ -33,6 +33,26 @@ pending:
 # copied channels against explicit ones on the supply bench
 rail-check:
 	python3 benches/checks/rail_check.py build/rail_check
+
+# every block's shortest bench at the crossings of the corner ranges, three
+# runs at a time, then the tables of doc/crossings.rst
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings/crossings.toml)
+CROSSING_BENCHES := loop pulse shaper_loop power
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
+
+crossings:
+	rm -rf build/crossings
+	$(MAKE) -j3 crossing-runs
+	python3 benches/crossings/tables.py build/crossings doc/crossings.rst
+
+crossing-runs: $(CROSSING_LOGS)
+
+# A run that misses a row or fails still leaves its log, and the tables
+# show it, so make carries on.
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	-signoff sim -j 1 --out build/crossings/$(subst .,/,$*) benches/crossings/crossings.toml \
+	  $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

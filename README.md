@@ -55,6 +55,10 @@ Run the tests exactly as CI does (pytest on the measurement code, then `signoff 
 
 `bash .ci/run` installs what these need first (apt and pip packages). One bench at one corner, while designing: `make bench BENCH=loop CORNER=ss_cold`.
 
+Run the shortest bench of every block at the crossings of the corner ranges (ss hot, ff cold, sf and fs, passives against transistors), three runs at a time, and rewrite the tables of `doc/crossings.rst`. CI never runs these:
+
+    make crossings
+
 ## Tools
 
 The project needs `signoff` (the sign-off command installed on the design machines), ngspice with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and pytest. `signoff` judges every row of the specification at the three corners from the benches in `benches/`, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
@@ -64,9 +68,9 @@ The project needs `signoff` (the sign-off command installed on the design machin
 | folder | holds |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, `gyr_core.spice` and `gyr_channel.spice` |
-| `benches/` | plain ngspice decks, one per bench, and the test board includes (`testbench.inc`, `supply.inc`, `sensor.inc`, `stimulus.inc`) |
+| `benches/` | plain ngspice decks, one per bench, the test board includes (`testbench.inc`, `supply.inc`, `sensor.inc`, `stimulus.inc`) and the crossing configuration (`crossings/`) |
 | `benches/blocks/` | the designers' own block benches, which gate nothing |
 | `tools/` | the measurement code that turns each deck's records into figures |
 | `tests/` | pytest tests of that code, and the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table (`design_review.rst`), the design failure notes and the departures from the architecture |
+| `doc/` | the design review table (`design_review.rst`), the design failure notes, the departures from the architecture and the crossing runs (`crossings.rst`) |
