@@ -10,10 +10,9 @@ Bias lines carry currents
    ``ipre_p``, 1 uA into ``icomp``, 4 + code uA into ``ish``, 4 uA into
    ``ibuf``), and each block makes its own gate voltages with its own diodes.
    Blocks could then be designed and tested apart, and no gate voltage
-   depends on matching across a block boundary. For the same reason the MOS
-   resistors take their gate bias from replicas inside their own blocks (the
-   preamplifier's referenced to VCON, the shaper's to its own rest level)
-   rather than from the bias bank.
+   depends on matching across a block boundary. For the same reason the
+   preamplifier's MOS resistor takes its gate bias from a replica inside its
+   own block, referenced to VCON, rather than from the bias bank.
 
 Core ports for the loop breaks
    ``gyr_core`` brings out the top of the feedback network (``fb``) and the
@@ -44,8 +43,13 @@ Fast path, C1 floor and C1 discharge
    the power-up cases of the design review (R2).
 
 Shaper feedback and gain
-   An NMOS with its gate on ``vdd`` sits in parallel with the PMOS feedback
-   device, as the architecture allows (section Operating point), and the PMOS gate comes from a replica. Cc/Cfs
-   is near 15 rather than 17, because the faster preamplifier delivers nearly
-   its ideal step and the gain at ff_hot and 5 pF would otherwise pass
-   70 mV/MIP.
+   The shaper's feedback resistor is a 280 kOhm rppd resistor rather than the
+   PMOS transistor of the architecture (section Blocks), and its load
+   capacitor is an NMOS gate rather than a MIM. A MOS feedback resistor
+   follows mobility, so the shaper slowed down when hot just as the
+   preamplifier did, and the peaking time left its window where process
+   and temperature cross. The poly resistor holds the CR constant within
+   2 % over temperature, and the gate capacitor keeps the MIM corner out of
+   the RC constant. Cc/Cfs is near 15 rather than 17, because the faster
+   preamplifier delivers nearly its ideal step and the gain at ff_hot and
+   5 pF would otherwise pass 70 mV/MIP.
