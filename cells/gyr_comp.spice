@@ -22,7 +22,9 @@ XMP2 d2 d2 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XMP2O c1 d2 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u
 
 * integrating capacitor and degenerated leakage sink
-XC1 c1 vss cap_cmim w=115u l=115u $ 20 pF
+XC1A c1 vss cap_cmim w=45u l=98u $ three units of 6.7 pF, 45 um wide for the channel pitch
+XC1B c1 vss cap_cmim w=45u l=98u
+XC1C c1 vss cap_cmim w=45u l=98u
 XMC3 isink c1 s3 vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u $ long, lifts C1 at ff_hot
 XR3 s3 vss vss rppd w=0.5u l=58u $ 30k, halves gm3 at 5 uA
 
@@ -44,8 +46,11 @@ XMX0 x icomp vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.
 XMND x x vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ small gate load
 XMNO isink x vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u $ twice, long for ff leakage
 
-* booster onto C1, three quarters of the fast sink current
-XMNB bp x vss vss sg13_lv_nmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.7u ps=3.7u $ also sets ff_hot leakage into C1
+* Booster onto C1, three quarters of the fast sink current. After a fast
+* supply ramp the fast sink and the start-up PMOS latch the input low for
+* several microseconds, so MNBE turns the booster off while isink is low.
+XMNBE bp isink bpn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ wide, little drop at ss_cold
+XMNB bpn x vss vss sg13_lv_nmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.7u ps=3.7u $ also sets ff_hot leakage into C1
 XMBD bp bp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XMBO c1 bp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XMNBX c1 vss vss vss sg13_lv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.7u ps=5.7u $ cancels booster leakage at ff_hot, wider for its low Vds
@@ -91,6 +96,7 @@ Cw_p p vss 10f
 Cw_pa pa vss 5f
 Cw_x x vss 10f
 Cw_bp bp vss 5f
+Cw_bpn bpn vss 5f
 Cw_z z vss 5f
 Cw_q q vss 5f
 Cw_s3 s3 vss 5f

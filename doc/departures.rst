@@ -40,8 +40,17 @@ Fast path, C1 floor and C1 discharge
    input node, in parallel with Cf, and the preamplifier stays stable only
    while that conductance is below about 25 uS. The fast path is therefore a
    degenerated pair (about 20 uS at most), and the booster takes a fixed
-   share of its current. The C1 floor and the C1 discharge were added for
-   the power-up cases of the design review (R2).
+   share of its current. The ``fast_loop`` bench has since shown that
+   20 uS is still too much while the fast path carries leakage at 20 pF
+   (design failure notes, Compensation). The C1 floor and the C1 discharge were added for
+   the power-up cases of the design review (R2). The booster passes
+   through a cascode whose gate is on ``isink``, so it stays off while the
+   fast sink and the start-up PMOS hold ``in`` low after a fast supply ramp.
+
+C1 in three units
+   C1 is three ``cap_cmim`` units of 45 by 98 um (6.7 pF each), because one
+   MIM device may cover at most 5625 um2 and the core will be drawn at a
+   channel pitch near 55 um.
 
 Shaper feedback and gain
    An NMOS with its gate on ``vdd`` sits in parallel with the PMOS feedback

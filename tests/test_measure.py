@@ -257,6 +257,38 @@ def test_loop_reports_the_lower_margin(tmp_path, poor):
     assert figures["comp_pm_deg"] == figures[f"comp_pm_{poor}_deg"]
 
 
+def fast_loop_files(folder, seconds):
+    """Fast-path probe records, two-pole loops with the second pole by copies."""
+    frequency = sweep(1e3, 1e9, per_decade=40)
+    for copies, second in seconds.items():
+        voltage_pairs, current_pairs = [], []
+        for f in frequency:
+            s = 2j * math.pi * f
+            gain = two_pole([f], 30, 300e3, second)[0]
+            load_driver = 1e-6 + s * 1e-12
+            load_return = 2e-6 + s * 20e-12
+            v1, i1, v2, i2 = probe_data(gain * (load_driver + load_return), load_driver, load_return)
+            voltage_pairs.append((v1, i1))
+            current_pairs.append((v2, i2))
+        write_probe(os.path.join(folder, f"fast_{copies}_v.dat"), frequency, "isink", "vcomp_probe", voltage_pairs)
+        write_probe(os.path.join(folder, f"fast_{copies}_i.dat"), frequency, "isink", "vcomp_probe", current_pairs)
+
+
+def test_fast_loop_known_answer_and_lower_margin(tmp_path):
+    fast_loop_files(str(tmp_path), {"moving": 20e6, "held": 5e6})
+    figures = dict(post.fast_loop(str(tmp_path)))
+    assert figures["pm_held_deg"] == pytest.approx(analytic_margin(30, 300e3, 5e6), abs=0.3)
+    assert figures["pm_moving_deg"] == pytest.approx(analytic_margin(30, 300e3, 20e6), abs=0.3)
+    assert figures["pm_deg"] == figures["pm_held_deg"]
+    assert 40 < figures["pm_deg"] < 60
+
+
+def test_fast_loop_without_held_record_fails(tmp_path, capsys):
+    fast_loop_files(str(tmp_path), {"moving": 20e6})
+    assert post.main(["fast_loop", str(tmp_path)]) == 1
+    assert "fast_held_v.dat" in capsys.readouterr().err
+
+
 # Noise
 
 def test_enc_known_answer():

@@ -184,6 +184,12 @@ def loop(folder):
     return [("preamp_pm_deg", worst["preamp"]), ("comp_pm_deg", worst["comp"]), *figures]
 
 
+def fast_loop(folder):
+    margins = [(copies, loop_margin(folder, f"fast_{copies}", "isink", "vcomp_probe")) for copies in ("moving", "held")]
+    return [("pm_deg", min(margin for _copies, margin in margins)),
+            *[(f"pm_{copies}_deg", margin) for copies, margin in margins]]
+
+
 def power(folder):
     names = ["v(vdd_pre)", "v(vdd)", "v(vss)", "v(ibias)", "v(vcon)", "v(sha1)",
              "i(vsense_pre)", "i(vsense_vdd)", "i(vsense_bias)", "v(vcon_source)", "v(board)"]
@@ -230,6 +236,7 @@ BENCHES = {
     "baseline": baseline,
     "startup": startup,
     "loop": loop,
+    "fast_loop": fast_loop,
     "power": power,
     "channel": channel,
     "mismatch": mismatch,
