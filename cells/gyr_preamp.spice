@@ -8,24 +8,24 @@ XM1 fold in vdd_pre vdd_pre sg13_lv_pmos w=900u l=0.5u ng=45 ad=171p as=171p pd=
 * NMOS bias reference
 XRNC ipre_n nbias vss rppd w=1u l=54u $ 0.14 V cascode lift
 XMND nbias nbias nref vss sg13_lv_nmos w=24u l=1u ng=1 ad=8.2p as=8.2p pd=48.7u ps=48.7u $ unit sink finger, weak inversion
-XRND nref vss vss rppd w=1u l=77u $ 20k, 0.2 V at 10 uA
+XRND nref vss vss rppd w=1u l=134u $ 35k, 0.35 V at 10 uA
 
 * The sink and follower gates see the reference through a 50 kHz low-pass.
-* The sinks copy the reference 38 times, so its noise must stay below the
+* The sinks copy the reference 37 times, so its noise must stay below the
 * shaping band. A larger resistor is avoided because the gate leakage of
 * the sinks would drop across it.
 XRFN nbias nsg vss rhigh w=0.5u l=74u $ 200k
 XMFN vss nsg vss vss sg13_lv_nmos w=280u l=5u ng=28 ad=53p as=53p pd=290u ps=290u $ 15 pF, inverted
 
 * degenerated fold sink and cascode
-XMNS fold nsg nsink vss sg13_lv_nmos w=912u l=1u ng=38 ad=173p as=173p pd=920u ps=920u $ 38 units, 380 uA
-XRNS nsink vss vss rppd w=38u l=77u $ 38 parallel units, 0.2 V
+XMNS fold nsg nsink vss sg13_lv_nmos w=888u l=1u ng=37 ad=169p as=169p pd=896u ps=896u $ 37 units, 370 uA
+XRNS nsink vss vss rppd w=37u l=134u $ 37 parallel units, 0.35 V for low current noise
 XMNC pre ipre_n fold vss sg13_lv_nmos w=480u l=4u ng=20 ad=91p as=91p pd=490u ps=490u $ wide for low Vgs, long for gain
 
 * PMOS bias reference and cascoded load
 XMPD pbias pbias vdd vdd sg13_lv_pmos w=200u l=2u ng=8 ad=38p as=38p pd=204u ps=204u $ unit load finger, weak inversion
 XRPC pbias ipre_p vss rppd w=1u l=58u $ 0.15 V, splits 0.25 V over the load pair
-XML1 lmid psg vdd vdd sg13_lv_pmos w=800u l=2u ng=32 ad=152p as=152p pd=810u ps=810u $ 4 units, 40 uA
+XML1 lmid psg vdd vdd sg13_lv_pmos w=600u l=2u ng=24 ad=114p as=114p pd=610u ps=610u $ 3 units, 30 uA, noise goes with current
 XML2 pre ipre_p lmid vdd sg13_lv_pmos w=600u l=2u ng=24 ad=114p as=114p pd=610u ps=610u $ weak inversion cascode
 
 * Load gate filter. A PMOS gate capacitor would sit near threshold here and
@@ -47,7 +47,7 @@ XMRS rgate rmir vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68
 * output follower
 XMSF vdd pre pf vss sg13_lv_nmos w=20u l=0.2u ng=4 ad=3.8p as=3.8p pd=22u ps=22u $ low Vgs for ss headroom
 XMNF pf nsg nfoll vss sg13_lv_nmos w=72u l=1u ng=3 ad=14p as=14p pd=74u ps=74u $ 3 units, 30 uA
-XRNF nfoll vss vss rppd w=3u l=77u $ 3 parallel units
+XRNF nfoll vss vss rppd w=3u l=134u $ 3 parallel units
 
 * cascode gate bypass
 XMBN vss ipre_n vss vss sg13_lv_nmos w=200u l=5u ng=20 ad=38p as=38p pd=208u ps=208u $ 15 pF, holds the NMOS cascode gate

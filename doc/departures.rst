@@ -23,11 +23,14 @@ Core ports for the loop breaks
    core, whose layout must therefore keep the two joins outside the cell.
 
 Preamplifier currents
-   The input branch carries 334 uA instead of 250 uA, and the PMOS load
-   40 uA instead of 80 uA. The extra current lowers the input thermal noise
+   The input branch carries 332 uA instead of 250 uA, and the PMOS load
+   30 uA instead of 80 uA. The extra current lowers the input thermal noise
    and the noise of the sinks and the load referred to the input, which the
-   first cut needed (1340 e at 10 pF in its first noise run). The load stays in weak inversion within
-   its 0.25 V of headroom. The channel draws 0.66 mW against the 1.0 mW row.
+   first cut needed (1340 e at 10 pF in its first noise run). The load stays
+   in weak inversion within its 0.25 V of headroom, and the sinks drop
+   0.35 V across their degeneration. The channel draws 0.644 mW against the
+   1.0 mW row (schematic, ``signoff sim signoff/gyrstrip.toml power --corner
+   tt``).
 
 Compensation current
    The compensation draws about 7.7 uA instead of 1 uA, most of it in the

@@ -49,6 +49,38 @@ Peaking time of 72 ns at 20 pF
    slower amplifier had also filtered some noise, so ENC rose from 886 to
    about 930 e at tt.
 
+Stretch ENC row missed at tt and ff_hot
+   With 935 e at tt and 1051 e at ff_hot (10 pF), the 900 e stretch row
+   was missed. Beside the input device (689 e), the PMOS load and the
+   fold-sink degeneration gave about 340 and 320 e. Both are held near weak
+   inversion by the 0.25 V between VCON and the rail, so their noise follows
+   their current and, for the resistor, the voltage across it. One attempt
+   was made on the schematic with the noise bench at 10 pF
+   (``signoff sim signoff/gyrstrip.toml noise --corner CORNER --at cdet=10p``).
+
+   1. The drop across the sink degeneration went from 0.2 to 0.35 V (XRNS,
+      XRND and XRNF 134 um long instead of 77 um): 917 e at tt.
+   2. The load went from four to three units (30 uA), with 37 sink units
+      instead of 38, so the input keeps 332 uA: 904 e at tt. The 30 uA load
+      that failed to converge in the first cut converged in every bench
+      listed below.
+   3. A second 8.5 pF MIM on the load gate filter gave 906 e and was
+      dropped.
+
+   With 1 and 2 the ENC is 900 e at tt (899.6), 1010 e at ff_hot and 788 e
+   at ss_cold, and the rest of the preamplifier gives 468 e at tt instead of
+   535 e. The stretch row is met at tt by less than 1 e and still missed at
+   ff_hot by 110 e. The change costs no locked row in these schematic runs
+   (``signoff sim signoff/gyrstrip.toml BENCH --corner CORNER``): peaking
+   time at 20 pF 59.0 ns at ss_cold (was 60.4) and 61.0 ns at ff_hot (was
+   59.5), charge gain 40.4 to 61.3 mV/MIP, preamplifier phase margin 64.3,
+   63.9 and 62.3 degrees at tt, ss_cold and ff_hot (was 65.5, 63.8 and
+   64.1), linearity at most 0.47 %, power 0.644 mW at tt, startup 16.2 us
+   at ss_cold and a mismatch yield of 1. It was kept. The input device's
+   channel and induced gate noise (about 610 and 300 e) is what is left,
+   and only a larger input current or a lower input capacitance would move
+   it.
+
 Compensation
 ------------
 
