@@ -1,10 +1,12 @@
 # gyrstrip
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/wiring.py layout/plot.py,$(wildcard layout/*.py)))
 BENCH ?= channel
 CORNER ?= tt
+PYTHON_EXE ?= python3
 
-.PHONY: sim bench test pytest signoff pending lock rail-check clean
+.PHONY: sim bench test pytest signoff pending lock rail-check clean gds plot
 
 # the whole channel at tt, with its figures
 sim:
@@ -20,7 +22,17 @@ test: pytest signoff pending
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+# drawn cells, from the KLayout scripts in layout/
+gds: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/wiring.py
+	$(PYTHON_EXE) $<
+
+# picture of the drawn cells for the documents
+plot: gds
+	$(PYTHON_EXE) layout/plot.py
+
+signoff: gds
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -31,7 +31,8 @@ XML2 pre ipre_p lmid vdd sg13_lv_pmos w=600u l=2u ng=24 ad=114p as=114p pd=610u 
 * Load gate filter. A PMOS gate capacitor would sit near threshold here and
 * add its channel noise, so a MIM capacitor is used.
 XRFP pbias psg vss rhigh w=0.5u l=147u $ 400k
-XCFP psg vdd cap_cmim w=75u l=75u $ 8.5 pF
+XCFP1 psg vdd cap_cmim w=93.75u l=30u $ 8.5 pF in two units that fit the cell height
+XCFP2 psg vdd cap_cmim w=93.75u l=30u
 
 * feedback network
 XCF fb in cap_cmim w=14u l=14u $ 300 fF
@@ -55,16 +56,5 @@ XMBP vdd ipre_p vdd vdd sg13_lv_pmos w=50u l=5u ng=5 ad=9.5p as=9.5p pd=52u ps=5
 
 * supply decoupling
 XMDC vss vdd_pre vss vss sg13_lv_nmos w=800u l=5u ng=80 ad=152p as=152p pd=810u ps=810u $ 50 pF, short fingers
-
-* estimated wiring
-Cw_fold fold vss 60f
-Cw_pre pre vss 20f
-Cw_in in vss 50f
-Cw_fb fb vss 10f
-Cw_pf pf vss 20f
-Cw_lmid lmid vss 10f
-Cw_nsg nsg vss 20f
-Cw_psg psg vss 20f
-Cw_rgate rgate vss 5f
 
 .ends gyr_preamp

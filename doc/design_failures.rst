@@ -77,9 +77,38 @@ Stretch ENC row missed at tt and ff_hot
    63.9 and 62.3 degrees at tt, ss_cold and ff_hot (was 65.5, 63.8 and
    64.1), linearity at most 0.47 %, power 0.644 mW at tt, startup 16.2 us
    at ss_cold and a mismatch yield of 1. It was kept. The input device's
-   channel and induced gate noise (about 610 and 300 e) is what is left,
+   channel and induced gate noise (about 600 and 300 e) and its 1/f noise
+   (170 e) are what is left,
    and only a larger input current or a lower input capacitance would move
    it.
+
+First layout with seven DRC rules failed
+   The first draw of the preamplifier failed seven rules of the kit deck
+   (``signoff run signoff/gyr_core.toml --only drc,lvs,pex``). The inner
+   metals of the via stacks fell below the minimum areas of Metal1 and
+   Metal2, the contacts of abutted tap strips came closer than 0.18 um at the
+   corners of the input device's rings, the nBuLay of the fb and vcon well
+   taps was 2.5 um apart against 3.2 um, and the upper gate bypass rows were
+   more than 20 um from a substrate tie (LU.b). Pads on the stacks, ring
+   strips with gaps (and nBuLay filled across the gaps), a 1 um shift of the
+   replica well and a ptap row above the capacitor rows fixed them.
+
+First layout open at fb and psg
+   The cmim PCell draws its TopMetal1 plate 0.07 um inside the MIM. The
+   TopMetal1 strips that join the two load filter units and lead out to the
+   ``fb`` and ``psg`` tracks started at the MIM edge, missed the plates by
+   0.03 um and left notches, so LVS found both nets open. The strips now
+   start 1 um inside the plates.
+
+Loop bench stalled on the extracted preamplifier
+   With the extracted cell in the channel, the loop bench at ss_cold, 20 pF
+   and 5 uA lost its operating point (gmin and source stepping failed) and
+   ran a transient operating point for more than six minutes. Magic leaves
+   the body of each poly resistor as a net that only its capacitance to
+   ground holds, which the schematic never had. A 1 TOhm shunt on every node
+   (``rshunt=1e12`` in the ngspice options of both configurations) lets it
+   converge in about a minute, with 91.9 and 77.8 degrees against 92.1 and
+   78.0 on the schematic.
 
 Compensation
 ------------
@@ -246,6 +275,16 @@ Sweep stopping at 1 kHz
    ``ac dec 40 1 100M`` ended at 1 kHz instead of 100 MHz, because SPICE
    reads ``M`` as milli, and the compensation loop seemed never to cross
    unity. The decks use ``meg``.
+
+Open-loop gain read as 51 dB
+   The first gain bench of the drawn preamplifier kept the compensation in
+   place and drove the wire from ``pre`` to ``fb``. At 100 Hz the
+   compensation's integrator still had gain and held ``pre`` near VCON, so
+   the injected source drove a current through the feedback network into
+   ``pre`` and v(pre)/v(in) read 50.6 dB at tt instead of about 71 dB. A
+   bench servo with a 30-year time constant now sinks the Rf current in
+   place of the compensation. Its first sign was wrong and latched the
+   amplifier with ``fold`` at the rail.
 
 Small charges measured short
    The pulse finder cut each injected pulse at 5 % of the largest pulse in

@@ -13,11 +13,11 @@ gyrstrip is one DC-coupled readout channel for silicon microstrip sensors, in IH
            [gyr_bias] <-- ibias, sha[2:0] ---+--> ipre_n ipre_p icomp ibuf
 ```
 
-`gyr_core` (preamplifier and compensation) is the block that will be drawn. `gyr_channel` holds the five blocks.
+`gyr_core` (preamplifier and compensation) is the drawn core. The preamplifier is drawn and the compensation is not drawn yet. `gyr_channel` holds the five blocks.
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), simulated with junction areas and estimated wire loads, and was made by the `signoff run signoff/gyrstrip.toml` of one CI run (`bash .ci/run` on a clean clone of commit `ffc941e`, SIGNOFF OPEN, 9 minutes on 8 cores). Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0 and 5 uA, as the row names them). Stretch rows gate nothing. The two project rows come from the design review.
+Every figure below is from the schematic (no layout is extracted yet), simulated with junction areas and estimated wire loads, and was made by the `signoff run signoff/gyrstrip.toml` of one CI run (`bash .ci/run` on a clean clone of commit `ffc941e`, SIGNOFF OPEN, 9 minutes on 8 cores). Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0 and 5 uA, as the row names them). Stretch rows gate nothing. The two project rows come from the design review. The table predates two later changes of the preamplifier, the sink and load currents of the design failure note "Stretch ENC row missed at tt and ff_hot" and its layout, whose own figures are in the section Layout below.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -42,6 +42,24 @@ Every figure below is from the schematic (no layout is extracted yet), simulated
 | model_agreement | ≤ 3 % | not built | not built | not built | pending |
 
 The mismatch row is the share of 40 fixed-seed samples at ss_cold that hold the gain at 5 and 20 pF and keep `pre` within 60 mV of VCON at 5 uA (all 40 did, with offsets of 1 to 18 mV). Power is read at the channel's own pins (0.66 mW, of which 336 uA flow in `vdd_pre`). At 10 pF and tt the ENC splits by block into 689 e from the input device, 535 e from the rest of the preamplifier, 246 e from the strip resistance, 142 e from the shaper and 137 e from the compensation (added in quadrature; the noise bench prints this split at every corner). The phase margins are the lower of two runs, with the 127 other channels on the shared rail moving with this one and held still.
+
+## Layout
+
+The preamplifier is drawn by `layout/gyr_preamp.py` from the kit's PCells at one channel pitch, 55 um high and 858 um wide (47,190 um2), so that 128 channels stack into a column 7.04 mm tall. `in` enters on the left edge, and `pre`, `pf`, `fb`, `vcon` and the two bias pins leave on the right edge. Every net runs on its own Metal4 track along the cell, and each device reaches its tracks on Metal3. From left to right the cell holds the cascode and sink gate bypass, the `vdd_pre` decoupling, the input device in its own ntap and ptap rings, the fold-sink degeneration with the reference and follower resistors beside it, the sink reference diode next to the sinks and the cascode (with the bias resistors and gate filters above them), the PMOS load with its reference diode under the two 4.2 pF units of the load gate filter, and the feedback network, where the replica XMRR sits beside XMRF under Cf. `layout/wiring.py` holds the few wiring helpers that the compensation cell will use too. `make gds` builds `build/gds/*.gds`, and `make plot` draws the picture below.
+
+![gyr_preamp layout](doc/gyr_core_layout.png)
+
+The figures below come from the extracted layout, except where the table says schematic.
+
+| check or row | result | command |
+|---|---|---|
+| DRC, kit deck | 0 errors | `signoff run signoff/gyr_core.toml --only drc,lvs,pex` |
+| LVS | match | as above |
+| preamp_open_loop_gain (≥ 66 dB) | 70.8, 69.7, 70.1 dB at tt, ss_cold, ff_hot | `signoff sim signoff/gyr_core.toml preamp_gain --corner CORNER` |
+| peaking_time and charge_gain, ss_cold, 20 pF | 59.7 ns, 38.8 mV/MIP (schematic 59.0 ns, 40.4 mV/MIP) | `signoff sim signoff/gyrstrip.toml pulse --corner ss_cold --at cdet=20p` |
+| peaking_time and charge_gain, ff_hot, 20 pF | 61.7 ns, 44.4 mV/MIP | `signoff sim signoff/gyrstrip.toml pulse --corner ff_hot --at cdet=20p` |
+| preamp_phase_margin, tt, 5 pF | 64.7 deg (schematic 64.3) | `signoff sim signoff/gyrstrip.toml loop --corner tt --at cdet=5p` |
+| enc_10pf, 10 pF | 896 e at tt, 1005 e at ff_hot | `signoff sim signoff/gyrstrip.toml noise --corner CORNER --at cdet=10p` |
 
 ## Commands
 
@@ -68,5 +86,6 @@ The project needs `signoff` (the sign-off command installed on the design machin
 | `benches/blocks/` | the designers' own block benches, which gate nothing |
 | `tools/` | the measurement code that turns each deck's records into figures |
 | `tests/` | pytest tests of that code, and the planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the KLayout scripts that draw the core's cells, their wiring helpers and the layout picture |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | the design review table (`design_review.rst`), the design failure notes and the departures from the architecture |
