@@ -105,10 +105,13 @@ Loop bench stalled on the extracted preamplifier
    and 5 uA lost its operating point (gmin and source stepping failed) and
    ran a transient operating point for more than six minutes. Magic leaves
    the body of each poly resistor as a net that only its capacitance to
-   ground holds, which the schematic never had. A 1 TOhm shunt on every node
-   (``rshunt=1e12`` in the ngspice options of both configurations) lets it
-   converge in about a minute, with 91.9 and 77.8 degrees against 92.1 and
-   78.0 on the schematic.
+   ground holds, which the schematic never had. A 10 TOhm shunt on every
+   node (``rshunt=1e13`` in the ngspice options of both configurations) lets
+   it converge in about a minute, with 91.9 and 77.8 degrees against 92.1 and
+   78.0 on the schematic. The first try, 1 TOhm, drove 0.5 pA through the
+   charge probe, above the 0.38 pA floor at which the hit finder ends a
+   pulse, so the startup and baseline benches merged their hits and gave no
+   value. A shunt of 1000 TOhm was too weak to help.
 
 Compensation
 ------------
@@ -285,6 +288,15 @@ Open-loop gain read as 51 dB
    bench servo with a 30-year time constant now sinks the Rf current in
    place of the compensation. Its first sign was wrong and latched the
    amplifier with ``fold`` at the rail.
+
+Noise split lost on the extracted preamplifier
+   The noise bench groups the contributions by instance name. The extracted
+   netlist names its devices X0, X1 and so on, one for each finger, so with
+   the drawn preamplifier the input device falls into the preamplifier's
+   share (831 of 896 e at tt and 10 pF) and ``enc_input_device_e`` is no
+   longer printed. The split by device still comes from the schematic
+   (``signoff sim signoff/gyrstrip.toml noise --corner tt --at cdet=10p
+   --schematic``).
 
 Small charges measured short
    The pulse finder cut each injected pulse at 5 % of the largest pulse in

@@ -48,6 +48,8 @@ mos(draw, "pmos", x1, y1, 900, 0.5, 45, d="fold", g="in", s="vdd_pre")
 right1 = x1 + 39.9
 tap(draw, "ntap1", x1 - 2.2, 2.4, right1 - x1 + 4.4, "vdd_pre", x1 + 25.0)
 tap(draw, "ntap1", x1 - 2.2, 25.5, right1 - x1 + 4.4, "vdd_pre", x1 + 25.0)
+# The side strips stop 0.5 um short of the corners, since abutted tap
+# contacts break Cnt.b, and nBuLay is filled across the gaps (NBL.b).
 draw.place("ntap1", {"w": "1u", "l": "21.1u"}, x1 - 2.2, 3.9)
 draw.place("ntap1", {"w": "1u", "l": "21.1u"}, right1 + 1.2, 3.9)
 draw.rect("NWell", x1 - 2.6, 2.0, right1 + 2.6, 26.9)
@@ -92,6 +94,8 @@ for xc in (549.0, 645.25):
     draw.place("cmim", {"w": "93.75u", "l": "30u"}, xc, 22.6)
     for xv in range(int(xc) + 3, int(xc + 93.75) - 2, 6):
         draw.via(xv, 52.85, "Metal4", "Metal5", columns=2)
+# The PCell's top plate sits 0.07 um inside the MIM, so the strips that join
+# the plates and lead out to the psg via start well inside them.
 draw.rect("TopMetal1", 641.0, 35.0, 647.0, 40.0)
 draw.rect("TopMetal1", 737.0, 35.0, 742.1, 46.0)
 draw.via(741.2, 44.2, "Metal4", "TopMetal1", columns=2, rows=2)

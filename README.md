@@ -17,7 +17,7 @@ gyrstrip is one DC-coupled readout channel for silicon microstrip sensors, in IH
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), simulated with junction areas and estimated wire loads, and was made by the `signoff run signoff/gyrstrip.toml` of one CI run (`bash .ci/run` on a clean clone of commit `ffc941e`, SIGNOFF OPEN, 9 minutes on 8 cores). Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0 and 5 uA, as the row names them). Stretch rows gate nothing. The two project rows come from the design review. The table predates two later changes of the preamplifier, the sink and load currents of the design failure note "Stretch ENC row missed at tt and ff_hot" and its layout, whose own figures are in the section Layout below.
+Every figure below is from the schematic (that run predates the layout), simulated with junction areas and estimated wire loads, and was made by the `signoff run signoff/gyrstrip.toml` of one CI run (`bash .ci/run` on a clean clone of commit `ffc941e`, SIGNOFF OPEN, 9 minutes on 8 cores). Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0 and 5 uA, as the row names them). Stretch rows gate nothing. The two project rows come from the design review. The table predates two later changes of the preamplifier, the sink and load currents of the design failure note "Stretch ENC row missed at tt and ff_hot" and its layout, whose own figures are in the section Layout below.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -49,17 +49,25 @@ The preamplifier is drawn by `layout/gyr_preamp.py` from the kit's PCells at one
 
 ![gyr_preamp layout](doc/gyr_core_layout.png)
 
-The figures below come from the extracted layout, except where the table says schematic.
+The figures below come from the extracted layout, each from one `signoff sim` run (`signoff sim signoff/gyrstrip.toml BENCH --corner CORNER`, with `--at cdet=...` where a capacitance is named), except the gain row, which comes from `signoff/gyr_core.toml`. The noise and loop figures at ss_cold and ff_hot were made with the 1 TOhm node shunt of the first try (design failure note "Loop bench stalled on the extracted preamplifier"), the others with the final 10 TOhm one. Schematic figures of the same benches are in the design failure note "Stretch ENC row missed at tt and ff_hot".
 
-| check or row | result | command |
-|---|---|---|
-| DRC, kit deck | 0 errors | `signoff run signoff/gyr_core.toml --only drc,lvs,pex` |
-| LVS | match | as above |
-| preamp_open_loop_gain (≥ 66 dB) | 70.8, 69.7, 70.1 dB at tt, ss_cold, ff_hot | `signoff sim signoff/gyr_core.toml preamp_gain --corner CORNER` |
-| peaking_time and charge_gain, ss_cold, 20 pF | 59.7 ns, 38.8 mV/MIP (schematic 59.0 ns, 40.4 mV/MIP) | `signoff sim signoff/gyrstrip.toml pulse --corner ss_cold --at cdet=20p` |
-| peaking_time and charge_gain, ff_hot, 20 pF | 61.7 ns, 44.4 mV/MIP | `signoff sim signoff/gyrstrip.toml pulse --corner ff_hot --at cdet=20p` |
-| preamp_phase_margin, tt, 5 pF | 64.7 deg (schematic 64.3) | `signoff sim signoff/gyrstrip.toml loop --corner tt --at cdet=5p` |
-| enc_10pf, 10 pF | 896 e at tt, 1005 e at ff_hot | `signoff sim signoff/gyrstrip.toml noise --corner CORNER --at cdet=10p` |
+| row or check | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| DRC, kit deck (`signoff run signoff/gyr_core.toml --only drc,lvs,pex`) | 0 errors | | | 0 |
+| LVS (same run) | match | | | match |
+| preamp_open_loop_gain at 100 Hz (`preamp_gain` bench) | 70.8 dB | 69.7 dB | 70.1 dB | ≥ 66 dB |
+| peaking_time at 20 pF | 61.5 ns | 59.7 ns | 61.7 ns | ≤ 65 ns |
+| charge_gain at 20 pF | 44.5 mV/MIP | 38.8 mV/MIP | 44.4 mV/MIP | 35 to 70 |
+| preamp_phase_margin, worst over 5/20 pF and 0/5 uA | 64.7 deg (5 pF only) | 64.1 deg | 63.1 deg | ≥ 55 deg |
+| preamplifier loop crossover at 5 pF | 16 to 20 MHz | | | under 50 MHz |
+| comp_phase_margin, same conditions | 81.2 deg (5 pF only) | 77.8 deg | 90.8 deg | ≥ 60 deg |
+| enc_10pf (stretch 900 e) | 896 e | 784 e | 1005 e | ≤ 1200 e |
+| baseline_shift and baseline_settle | | | 0.013 mV, 4.32 us | 10 mV, 20 us |
+| startup_settle, no leakage | | 16.5 us | | ≤ 20 us |
+| linearity, 4 MIP in brackets | | | 0.39 % (1.33 %) | ≤ 2 % |
+| power | 0.644 mW | | | ≤ 1.0 mW |
+
+The crossover was read from the tt loop records with the Tian loop gain of `tools/measure.py`, at the bench's 20 points a decade.
 
 ## Commands
 
