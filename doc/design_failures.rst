@@ -78,9 +78,10 @@ Stretch ENC row missed at tt and ff_hot
    64.1), linearity at most 0.47 %, power 0.644 mW at tt, startup 16.2 us
    at ss_cold and a mismatch yield of 1. It was kept. The input device's
    channel and induced gate noise (about 600 and 300 e) and its 1/f noise
-   (170 e) are what is left,
-   and only a larger input current or a lower input capacitance would move
-   it.
+   (170 e) are what is left, and only a larger input current or a lower
+   input capacitance would move them. On the extracted layout the ENC is
+   896, 784 and 1005 e at tt, ss_cold and ff_hot, so the stretch row stays
+   missed at ff_hot.
 
 First layout with seven DRC rules failed
    The first draw of the preamplifier failed seven rules of the kit deck
