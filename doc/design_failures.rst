@@ -49,6 +49,71 @@ Peaking time of 72 ns at 20 pF
    slower amplifier had also filtered some noise, so ENC rose from 886 to
    about 930 e at tt.
 
+Stretch ENC row missed at tt and ff_hot
+   With 935 e at tt and 1051 e at ff_hot (10 pF), the 900 e stretch row
+   was missed. Beside the input device (689 e), the PMOS load and the
+   fold-sink degeneration gave about 340 and 320 e. Both are held near weak
+   inversion by the 0.25 V between VCON and the rail, so their noise follows
+   their current and, for the resistor, the voltage across it. One attempt
+   was made on the schematic with the noise bench at 10 pF
+   (``signoff sim signoff/gyrstrip.toml noise --corner CORNER --at cdet=10p``).
+
+   1. The drop across the sink degeneration went from 0.2 to 0.35 V (XRNS,
+      XRND and XRNF 134 um long instead of 77 um): 917 e at tt.
+   2. The load went from four to three units (30 uA), with 37 sink units
+      instead of 38, so the input keeps 332 uA: 904 e at tt. The 30 uA load
+      that failed to converge in the first cut converged in every bench
+      listed below.
+   3. A second 8.5 pF MIM on the load gate filter gave 906 e and was
+      dropped.
+
+   With 1 and 2 the ENC is 900 e at tt (899.6), 1010 e at ff_hot and 788 e
+   at ss_cold, and the rest of the preamplifier gives 468 e at tt instead of
+   535 e. The stretch row is met at tt by less than 1 e and still missed at
+   ff_hot by 110 e. The change costs no locked row in these schematic runs
+   (``signoff sim signoff/gyrstrip.toml BENCH --corner CORNER``): peaking
+   time at 20 pF 59.0 ns at ss_cold (was 60.4) and 61.0 ns at ff_hot (was
+   59.5), charge gain 40.4 to 61.3 mV/MIP, preamplifier phase margin 64.3,
+   63.9 and 62.3 degrees at tt, ss_cold and ff_hot (was 65.5, 63.8 and
+   64.1), linearity at most 0.47 %, power 0.644 mW at tt, startup 16.2 us
+   at ss_cold and a mismatch yield of 1. It was kept. The input device's
+   channel and induced gate noise (about 600 and 300 e) and its 1/f noise
+   (170 e) are what is left, and only a larger input current or a lower
+   input capacitance would move them. On the extracted layout the ENC is
+   896, 784 and 1005 e at tt, ss_cold and ff_hot, so the stretch row stays
+   missed at ff_hot.
+
+First layout with seven DRC rules failed
+   The first draw of the preamplifier failed seven rules of the kit deck
+   (``signoff run signoff/gyr_core.toml --only drc,lvs,pex``). The inner
+   metals of the via stacks fell below the minimum areas of Metal1 and
+   Metal2, the contacts of abutted tap strips came closer than 0.18 um at the
+   corners of the input device's rings, the nBuLay of the fb and vcon well
+   taps was 2.5 um apart against 3.2 um, and the upper gate bypass rows were
+   more than 20 um from a substrate tie (LU.b). Pads on the stacks, ring
+   strips with gaps (and nBuLay filled across the gaps), a 1 um shift of the
+   replica well and a ptap row above the capacitor rows fixed them.
+
+First layout open at fb and psg
+   The cmim PCell draws its TopMetal1 plate 0.07 um inside the MIM. The
+   TopMetal1 strips that join the two load filter units and lead out to the
+   ``fb`` and ``psg`` tracks started at the MIM edge, missed the plates by
+   0.03 um and left notches, so LVS found both nets open. The strips now
+   start 1 um inside the plates.
+
+Loop bench stalled on the extracted preamplifier
+   With the extracted cell in the channel, the loop bench at ss_cold, 20 pF
+   and 5 uA lost its operating point (gmin and source stepping failed) and
+   ran a transient operating point for more than six minutes. Magic leaves
+   the body of each poly resistor as a net that only its capacitance to
+   ground holds, which the schematic never had. A 10 TOhm shunt on every
+   node (``rshunt=1e13`` in the ngspice options of both configurations) lets
+   it converge in about a minute, with 91.9 and 77.8 degrees against 92.1 and
+   78.0 on the schematic. The first try, 1 TOhm, drove 0.5 pA through the
+   charge probe, above the 0.38 pA floor at which the hit finder ends a
+   pulse, so the startup and baseline benches merged their hits and gave no
+   value. A shunt of 1000 TOhm was too weak to help.
+
 Compensation
 ------------
 
@@ -351,6 +416,25 @@ Sweep stopping at 1 kHz
    ``ac dec 40 1 100M`` ended at 1 kHz instead of 100 MHz, because SPICE
    reads ``M`` as milli, and the compensation loop seemed never to cross
    unity. The decks use ``meg``.
+
+Open-loop gain read as 51 dB
+   The first gain bench of the drawn preamplifier kept the compensation in
+   place and drove the wire from ``pre`` to ``fb``. At 100 Hz the
+   compensation's integrator still had gain and held ``pre`` near VCON, so
+   the injected source drove a current through the feedback network into
+   ``pre`` and v(pre)/v(in) read 50.6 dB at tt instead of about 71 dB. A
+   bench servo with a 30-year time constant now sinks the Rf current in
+   place of the compensation. Its first sign was wrong and latched the
+   amplifier with ``fold`` at the rail.
+
+Noise split lost on the extracted preamplifier
+   The noise bench groups the contributions by instance name. The extracted
+   netlist names its devices X0, X1 and so on, one for each finger, so with
+   the drawn preamplifier the input device falls into the preamplifier's
+   share (831 of 896 e at tt and 10 pF) and ``enc_input_device_e`` is no
+   longer printed. The split by device still comes from the schematic
+   (``signoff sim signoff/gyrstrip.toml noise --corner tt --at cdet=10p
+   --schematic``).
 
 Small charges measured short
    The pulse finder cut each injected pulse at 5 % of the largest pulse in
