@@ -3,7 +3,7 @@
 .subckt gyr_shaper pf sh vdd vss ish
 
 * gain setting capacitors
-XCc pf g cap_cmim w=30u l=30u             $ 1.35 pF
+XCc pf g cap_cmim w=32.2u l=32.2u         $ 1.56 pF, centres the chain gain in its window
 XCfs sh g cap_cmim w=7.8u l=7.8u          $ 92 fF, Cc/Cfs near 15
 
 * amplifying device

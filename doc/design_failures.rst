@@ -384,6 +384,17 @@ Buffer sink 23 % high at ff_hot
    The 2 um diode and sink sat at 0.2 V of gate voltage and copied poorly.
    Lengths of 4 um for both fixed it.
 
+Chain gain near the bottom of its window
+   The poly feedback resistor of the shaper and the lower-noise preamplifier
+   sizes each took a few percent of gain at 20 pF, and together they left
+   37.6 mV/MIP at ss_cold and 20 pF with the extracted preamplifier, against
+   35. The planted fault with half of Cfs then read only 61 to 66 mV/MIP at
+   5 pF and was no longer caught. Cc went from 1.35 to 1.56 pF, which gives
+   41.8 to 58.5 mV/MIP over the three corners and 5 to 20 pF and costs about
+   2 ns of peaking time (62.0 ns at tt and 20 pF). Figures from ``signoff sim
+   signoff/gyrstrip.toml pulse --corner CORNER`` with the extracted
+   preamplifier and the compensation schematic.
+
 Bias bank
 ---------
 
