@@ -1,0 +1,123 @@
+"""Results table of the README from the report of one `signoff run`.
+
+Run as `python3 tools/results_table.py build/signoff/gyrstrip README.md`.
+The table between the markers of the README is replaced; the rest is kept.
+"""
+
+import csv
+import json
+import os
+import sys
+import tomllib
+
+BEGIN = "<!-- results begin -->"
+END = "<!-- results end -->"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+LIMITS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff", "gyrstrip.limits.toml")
+
+
+class ReportError(Exception):
+    pass
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
+
+
+def spread(values):
+    low, high = min(values), max(values)
+    if f"{low:.3g}" == f"{high:.3g}":
+        return f"{low:.3g}"
+    return f"{low:.3g} to {high:.3g}"
+
+
+def read_values(folder):
+    """Values of each row by corner, and the netlists they were simulated on."""
+    path = os.path.join(folder, "spec", "values.csv")
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error}") from error
+    values, netlists = {}, {}
+    for number, record in enumerate(records, start=2):
+        try:
+            corner = record["where"].split()[0]
+            value = float(record["value"])
+            name = record["row"]
+            netlist = record["netlist"]
+        except (KeyError, IndexError, ValueError, AttributeError) as error:
+            raise ReportError(f"{path} line {number}: {error}") from error
+        values.setdefault(name, {}).setdefault(corner, []).append(value)
+        netlists.setdefault(name, set()).add(netlist)
+    if not values:
+        raise ReportError(f"{path} holds no values")
+    return values, netlists
+
+
+def read_statuses(folder):
+    path = os.path.join(folder, "report.json")
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+        items = report["checks"]["spec"]["items"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"cannot read the spec items of {path}: {error}") from error
+    return {item["name"]: item["status"] for item in items}
+
+
+def table(folder, limits_path=LIMITS):
+    with open(limits_path, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    values, netlists = read_values(folder)
+    statuses = read_statuses(folder)
+    lines = ["| row | limit | tt | ss_cold | ff_hot | netlist | status |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        name = row["name"]
+        label = f"{name} (stretch)" if row.get("stretch") else name
+        by_corner = values.get(name, {})
+        cells = [spread(by_corner[corner]) if corner in by_corner else "n/a" for corner in CORNERS]
+        if not by_corner:
+            cells = ["not measured"] * len(CORNERS)
+        netlist = ", ".join(sorted(netlists.get(name, {"none"})))
+        status = statuses.get(name)
+        if status is None:
+            raise ReportError(f"the report has no verdict on row {name}")
+        lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} | {netlist} | {status} |")
+    return "\n".join(lines)
+
+
+def replace_between(text, body):
+    if BEGIN not in text or END not in text:
+        raise ReportError("the document lacks the results markers")
+    head, rest = text.split(BEGIN, 1)
+    _old, tail = rest.split(END, 1)
+    return f"{head}{BEGIN}\n{body}\n{END}{tail}"
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: results_table.py SIGNOFF_FOLDER DOCUMENT", file=sys.stderr)
+        return 2
+    folder, document = arguments
+    try:
+        body = table(folder)
+        with open(document) as handle:
+            text = handle.read()
+        text = replace_between(text, body)
+    except (ReportError, OSError) as error:
+        print(f"results_table.py: {error}", file=sys.stderr)
+        return 1
+    with open(document, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
