@@ -1,4 +1,4 @@
-* gyr_comp: leakage compensation, slow integrating loop with a linear fast path
+* gyr_comp: leakage compensation, slow integrating loop with a lagged fast path
 
 .subckt gyr_comp pre vcon isink vdd vss icomp
 
@@ -43,14 +43,24 @@ XMPA x t pa vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.5p as=1.5p pd=9u ps=9u $ matc
 
 * rectifier: nothing reaches isink below 100 nA
 XMX0 x icomp vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ 100 nA threshold
-XMND x x vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ small gate load
-XMNO isink x vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u $ twice, long for ff leakage
+XMND x x vss vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.38p pd=2.8u ps=2.8u $ two units
+XMNO isink x vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ direct quarter of the sink, long for ff leakage
 
-* Booster onto C1, three quarters of the fast sink current. After a fast
+* lagged sink
+* Three quarters of the fast sink see x through a 50 kHz low-pass. The loop
+* that the fast path closes through the preamplifier then crosses on the
+* direct quarter alone, where the preamplifier has little phase left to lose.
+XRL x xl vss rhigh w=0.5u l=340u $ 1 MOhm
+XCL xl vss cap_cmim w=45u l=45u $ 3 pF
+XMNL isink xl vss vss sg13_lv_nmos w=3u l=2u ng=3 ad=0.57p as=0.57p pd=4.1u ps=4.1u $ three quarters of the sink
+
+* Booster onto C1, half of the fast sink current. It is taken from x
+* rather than from the lagged node and kept at half, so that C1 overshoots
+* little while pre sits at the low rail after a leakage step. After a fast
 * supply ramp the fast sink and the start-up PMOS latch the input low for
 * several microseconds, so MNBE turns the booster off while isink is low.
 XMNBE bp isink bpn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ wide, little drop at ss_cold
-XMNB bpn x vss vss sg13_lv_nmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.7u ps=3.7u $ also sets ff_hot leakage into C1
+XMNB bpn x vss vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.38p pd=2.8u ps=2.8u $ equal to MND
 XMBD bp bp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XMBO c1 bp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XMNBX c1 vss vss vss sg13_lv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.7u ps=5.7u $ cancels booster leakage at ff_hot, wider for its low Vds
@@ -95,6 +105,7 @@ Cw_r0 r0 vss 5f
 Cw_p p vss 10f
 Cw_pa pa vss 5f
 Cw_x x vss 10f
+Cw_xl xl vss 5f
 Cw_bp bp vss 5f
 Cw_bpn bpn vss 5f
 Cw_z z vss 5f
