@@ -242,35 +242,90 @@ Slow pair range used up at ff_hot (open)
    devices with less leakage, or a dummy whose drain follows C1) is the
    next candidate.
 
-Fast path ringing while it conducts (open)
+Fast path ringing while it conducts
    While the fast path carries leakage it closes a loop through the
-   preamplifier, roughly ``g / (s Cf)`` times the preamplifier's closed-loop
-   response. With about 20 uS of conductance that loop crosses near 7 MHz
-   at 20 pF, where the preamplifier has already turned its phase, so
-   ``pre`` rang at 5 to 9 MHz with a damping ratio near 0.1 after a fast
-   ramp with 5 uA and after the 0 to 5 uA step at ff_hot. The
-   ``fast_loop`` bench measures this loop with C1 held at its zero-leakage
-   level. The first cut reads 26.8 to 44.4 degrees at tt, 15.7 to 35.1 at
-   ff_hot and 47.8 to 51.7 at ss_cold with 1 uA, where the operating point
-   at 5 uA does not converge (``signoff sim signoff/gyrstrip.toml fast_loop
-   --corner CORNER``, schematic). Three attempts did not close it:
+   preamplifier, roughly ``G(s) / (s Cf)`` times the preamplifier's
+   closed-loop response. With about 20 uS of conductance that loop crossed
+   near 7 MHz at 20 pF, where the preamplifier has already turned its phase,
+   so ``pre`` rang at 5 to 9 MHz with a damping ratio near 0.1 after a fast
+   ramp with 5 uA and after the 0 to 5 uA step at ff_hot. The ``fast_loop``
+   bench measures this loop with C1 held at its zero-leakage level. The
+   first cut read 26.8 to 44.4 degrees at tt, 15.7 to 35.1 at ff_hot and
+   47.8 to 51.7 at ss_cold with 1 uA, where the operating point at 5 uA did
+   not converge. Three attempts did not close it:
 
    1. A lag in the rectifier mirror: half of the fast sink straight from
-      the diode node and one and a half times through 1 MOhm and 3 pF. The
-      margin reached 64 to 77 degrees at every corner, but at ss_cold and
-      20 pF the 0 to 5 uA step railed ``pre`` low for 3 us, put about
-      3.6 pC on ``in`` (which rose 165 mV), drove C1 to 0.99 V and left
-      ``pre`` railed high for another 10 us. It was not kept.
+      the diode node and one and a half times through 1 MOhm and 3 pF, with
+      the booster unchanged. The margin reached 64 to 77 degrees at every
+      corner, but at ss_cold and 20 pF the 0 to 5 uA step railed ``pre`` low
+      for 3 us, put about 3.6 pC on ``in`` (which rose 165 mV), drove C1 to
+      0.99 V and left ``pre`` railed high for another 10 us.
    2. The same lag with a 12 uA fast tail: 60.7 degrees at ff_hot, 20 pF
       and 5 uA, and ``pre`` still railed low at ss_cold for 2 us.
    3. The same lag with half the booster: ``pre`` railed low at ss_cold for
       5 us.
 
-   A direct path with the 5 uS or so that the margin allows at ff_hot
-   carries about 2 uA over the 0.4 V window that ``pre`` has at ss_cold,
-   so a linear lag cannot keep ``pre`` off the rail there. A filtered path
-   that attacks fast for large errors, or more preamplifier phase at 20 pF,
-   are the next candidates. The row ``fast_path_phase_margin`` is pending.
+   The fast sink is now a lag in the rectifier mirror, and the booster is
+   smaller. The diode MND has two units. One unit (MNO, a quarter of the
+   sink) takes its gate from x directly, and three units (MNL) take it
+   through a 1 MOhm rhigh resistor and a 3 pF MIM unit (about 50 kHz). The
+   sink is still twice the pair current at DC, so ``pre`` carries 5 uA
+   within 0.43 V of VCON at ss_cold. Above a few hundred kHz only the direct
+   quarter is left, so the loop crosses near 2 MHz. The booster (MNB) now
+   equals MND, half the DC sink instead of three quarters, and it is driven
+   from x alone.
+
+   The booster was the windup of the earlier attempts. After a fast step
+   ``pre`` sits at the low rail until MC3 takes over, because the lagged
+   sink cannot follow within the 100 ns or so that the loop needs, and
+   while it sits there the booster drives C1 at its full current. A weaker
+   booster gives C1 less overshoot. With it the 0 to 5 uA step at ss_cold
+   and 20 pF rails ``pre`` low for about 7 us, takes C1 to 0.85 V against a
+   final 0.77 V and leaves ``pre`` at the high rail for about 4 us while the
+   discharge brings C1 back. The ``out`` record settles in 16.6 us and the
+   check hit reads 1.007 of the one before. No ringing is left in the
+   records. A booster of a quarter of the sink settled in 16.5 us and one
+   of three quarters in 17.8 us, and only half kept the 5 uA start-up at
+   ss_cold within its row (14.1 us against 21.0 us with a quarter).
+
+   Other variants were not kept. With MND of four units, eight lagged
+   units and a direct unit of 4 um length (about one eighth) the margin
+   fell to 39 to 63 degrees, because the crossing then sits where the lag
+   still turns the phase. The same with a 2 MOhm lag met 67 to 78 degrees,
+   but MND then works in weak inversion, so x rises little above its
+   final level and the lagged node charged too slowly. ``pre`` stayed at
+   the low rail for 13 us and the step settled in 23.6 us. Four lagged
+   units on two stalled the operating point of ``fast_loop`` at ff_hot and
+   20 pF.
+
+   The change costs the start-up case at ss_cold with no leakage, which
+   reads 23.2 us instead of 17.1 us. The check hit 20 us after the ramp
+   reads 0.88 of a settled hit, because ``pre`` then sits about 155 mV below
+   VCON while the lagged sink is still charging. The row
+   ``startup_settle`` is pending for this case. Figures are from ``signoff
+   sim signoff/gyrstrip.toml BENCH --corner CORNER`` on the schematic, and
+   the table below gives the kept cell.
+
+   ==========================================  ============  ============  ============
+   figure (limit)                              tt            ss_cold       ff_hot
+   ==========================================  ============  ============  ============
+   ``fast_loop`` margin, deg (60)              70.3 to 77.4  73.7 to 78.6  63.9 to 73.8
+   ``baseline`` shift at 5/20 pF, mV (10)      0.05/0.06     0.05/0.06     0.04/0.04
+   ``baseline`` settling at 5/20 pF, us (20)   5.2/8.6       9.9/16.6      2.6/2.5
+   ``baseline`` check ratio at 5/20 pF         1.005/1.014   1.003/1.007   1.032/1.068
+   ``loop`` compensation margin, deg (60)      80.9          79.5          84.5
+   ``loop`` preamplifier margin, deg (55)      65.5          63.8          64.5
+   ``startup`` at 0/5 uA, us (20)              8.5/2.5       23.2/14.1     3.6/1.5
+   ``linearity``, % (2)                        0.21          0.11          0.41
+   ``channel``, mV (35 to 70)                  52.5          54.4          49.1
+   ``startup`` 1 us ramp at 0/5 uA, us         16.1/10.0     29.0/25.8     9.4/3.8
+   ``startup`` 100 us ramp at 0/5 uA, us       1.6/1.5       8.3/5.1       1.1/2.1
+   ``startup`` with 0.1 uA, us                 6.3           21.0          5.2
+   ==========================================  ============  ============  ============
+
+   The 40 mismatch samples at ss_cold (``signoff sim --samples 40
+   signoff/gyrstrip.toml mismatch --corner ss_cold``) all pass, with
+   ``pre`` 1.0 to 18.1 mV from VCON and gains of 44.8 to 56.3 mV/MIP.
 
 Shaper and buffer
 -----------------
