@@ -83,27 +83,4 @@ XMQZ z icomp vss vss sg13_lv_nmos w=0.8u l=2u ng=1 ad=0.27p as=0.27p pd=2.4u ps=
 XMD c1 z dl vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u $ long, low off current
 XMDL dl icomp vss vss sg13_lv_nmos w=5u l=2u ng=5 ad=0.95p as=0.95p pd=6.8u ps=6.8u $ 500 nA limit
 
-* estimated wiring
-Cw_c1 c1 vss 20f
-Cw_d1 d1 vss 5f
-Cw_d2 d2 vss 5f
-Cw_d3 d3 vss 5f
-Cw_tail tail vss 5f
-Cw_t t vss 10f
-Cw_r r vss 10f
-Cw_r0 r0 vss 5f
-Cw_p p vss 10f
-Cw_pa pa vss 5f
-Cw_x x vss 10f
-Cw_bp bp vss 5f
-Cw_bpn bpn vss 5f
-Cw_z z vss 5f
-Cw_q q vss 5f
-Cw_s3 s3 vss 5f
-Cw_cd cd vss 5f
-Cw_fl fl vss 5f
-Cw_vg vg vss 5f
-Cw_y y vss 5f
-Cw_pa2 pa2 vss 5f
-
 .ends gyr_comp

@@ -268,6 +268,64 @@ Fast path ringing while it conducts (open)
    that attacks fast for large errors, or more preamplifier phase at 20 pF,
    are the next candidates. The row ``fast_path_phase_margin`` is pending.
 
+Straps 0.1 um apart on 1 um fingers
+   The first drawing of the compensation failed M2.b in seven places. The
+   MOS helper strapped the sources at 0.3 and the drains at 0.7 of the
+   finger width, which leaves 0.1 um between the two Metal2 straps on the
+   1 um fingers of XMB0, XMBP, XMF1S, XMFRS, XMCS, XMCL and XMDL. On
+   multi-finger devices with fingers under 1.3 um the source strap now runs
+   above the diffusion, and the source stripes reach it on Metal1. No device
+   of the preamplifier has such fingers, so its layout is unchanged.
+
+Resistor segments at 1 um pitch
+   RA2 and ROFF are drawn as serial rppd arrays, which LVS merges into the
+   schematic's single resistors. At the PCell's 1 um segment pitch the
+   arrays failed pSD.b, EXTB.b, EXTB.c and Sal.b between the segments. At
+   1.4 um pitch they pass.
+
+Fast-path margin lost to wiring
+   In the first floor plan the fast pair sat at the right end of the cell,
+   about 440 um from the rectifier and 250 um from the followers, and much
+   of those tracks ran under the bottom plates of C1. The extracted cell
+   put 83 fF of wiring on ``x`` and 83 fF on ``t`` (the schematic had 10 fF
+   for each). With the extracted core at tt the ``fast_loop`` margin fell to
+   10.6 to 47.2 degrees, against 34.0 to 55.7 with only the preamplifier
+   extracted. Three changes brought the wiring down:
+
+   1. The fast pair moved to the end of its well next to the rectifier, the
+      followers came right after the rectifier, and ROFF and RA2 were
+      folded beside them (``x`` 20 fF, ``t`` 49 fF, margin 22.6 to 51.3
+      degrees).
+   2. The fast pair and the discharge comparator got a well of their own
+      between the followers and the rectifier, and the tracks spread from
+      0.8 to 1.1 um pitch (``x`` 14 fF, ``t`` 37 fF, margin 25.9 to 52.0
+      degrees).
+   3. The fast-path tracks moved to the bottom of the track band, which
+      shortens their Metal3 drops (``x`` 11 fF, ``t`` 27 fF, margin 27.8
+      to 54.3 degrees).
+
+   In the first two steps the case with 5 pF and 5 uA spent more than four
+   minutes in its transient operating point and was stopped, so those ranges
+   cover the other three cases. With 1 uA the margin now stays 6.2 and 8.4
+   degrees (20 and 5 pF) below the core with the compensation from its
+   schematic, and with 5 uA at most 1.4 degrees below it. The row
+   ``fast_path_phase_margin`` was already pending on the schematic. The
+   figures are from ``signoff sim signoff/gyrstrip.toml fast_loop --corner
+   tt``.
+
+Baseline bench finds one hit with the node shunt (open)
+   ``signoff sim signoff/gyrstrip.toml baseline --corner ss_cold --at
+   cdet=20p`` reports no figure, on the extracted core and on the schematics
+   alike. The 1 TOhm node shunt draws about 0.57 pA through ``Vq`` from the
+   strip, which is more than the 0.38 pA (a millionth of the hit current)
+   at which the hit finder in ``tools/measure.py`` ends a pulse, so the two
+   check hits merge into one that spans the whole record. With the median
+   current of ``Vq`` subtracted before the hits are found, the same records
+   give a shift of 0.034 mV, a settling time of 3.79 us and a check ratio of
+   0.997 on the extracted core (0.036 mV and 3.79 us on the schematics). The
+   hit finder should measure its floor from the baseline current, and that
+   change is left to the measurement code with its tests.
+
 Shaper and buffer
 -----------------
 

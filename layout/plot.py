@@ -9,9 +9,9 @@ import klayout.lay as lay
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ["gyr_preamp", "gyr_comp"]
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-PIXELS_PER_UM = 2.5
+PIXELS_PER_UM = 2.0
 
-# one layout with the drawn cells stacked, each with its name beside it
+# one layout with the drawn cells stacked, gyr_preamp at the bottom
 sheet = db.Layout()
 sheet.dbu = 0.001
 top = sheet.create_cell("gyr_core_cells")
@@ -19,7 +19,7 @@ y = 0.0
 for name in CELLS:
     path = os.path.join(ROOT, "build", "gds", f"{name}.gds")
     if not os.path.exists(path):
-        continue
+        sys.exit(f"{path} is missing, run make gds first")
     part = db.Layout()
     part.read(path)
     source = part.cell(name)
@@ -28,8 +28,6 @@ for name in CELLS:
     box = target.dbbox()
     top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(-box.left, y - box.bottom)))
     y += box.height() + 20.0
-if y == 0.0:
-    sys.exit("no layout in build/gds, run make gds first")
 
 stacked = os.path.join(ROOT, "build", "gds", "gyr_core_cells.gds")
 sheet.write(stacked)

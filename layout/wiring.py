@@ -177,10 +177,19 @@ def mos(drawing, kind, x, y, w, l, ng, d, g, s, strap=(0.3, 0.7)):
         strap = (0.5, 0.5)
     y_source = y + finger * strap[0]
     y_drain = y + finger * strap[1]
+
+    # Two straps across fingers under 1.3 um would break M2.b, so the source
+    # strap runs above the diffusion there and the source stripes reach it on Metal1.
+    short = ng > 1 and finger < 1.3
+    if short:
+        y_source = y + finger + 0.4
+        y_drain = y + finger * 0.5
     left = stripes[0] - 0.9
     right = stripes[-1] + 0.9
     for stripe_y, group in ((y_source, sources), (y_drain, drains)):
         for cx in group:
+            if short and stripe_y == y_source:
+                drawing.rect("Metal1", cx - 0.15, y + finger - 0.2, cx + 0.15, y_source + 0.2)
             drawing.via(cx, stripe_y, "Metal1", "Metal2")
             if finger < 1.0:
                 drawing.rect("Metal1", cx - 0.15, stripe_y - 0.18, cx + 0.15, stripe_y + 0.18)

@@ -13,7 +13,7 @@ gyrstrip is one DC-coupled readout channel for silicon microstrip sensors, in IH
            [gyr_bias] <-- ibias, sha[2:0] ---+--> ipre_n ipre_p icomp ibuf
 ```
 
-`gyr_core` (preamplifier and compensation) is the drawn core. The preamplifier is drawn and the compensation is not drawn yet. `gyr_channel` holds the five blocks.
+`gyr_core` (preamplifier and compensation) is the drawn core, and both of its cells are drawn. `gyr_channel` holds the five blocks.
 
 ## Results
 
@@ -45,11 +45,30 @@ The mismatch row is the share of 40 fixed-seed samples at ss_cold that hold the 
 
 ## Layout
 
-The preamplifier is drawn by `layout/gyr_preamp.py` from the kit's PCells at one channel pitch, 55 um high and 858 um wide (47,190 um2), so that 128 channels stack into a column 7.04 mm tall. `in` enters on the left edge, and `pre`, `pf`, `fb`, `vcon` and the two bias pins leave on the right edge. Every net runs on its own Metal4 track along the cell, and each device reaches its tracks on Metal3. From left to right the cell holds the cascode and sink gate bypass, the `vdd_pre` decoupling, the input device in its own ntap and ptap rings, the fold-sink degeneration with the reference and follower resistors beside it, the sink reference diode next to the sinks and the cascode (with the bias resistors and gate filters above them), the PMOS load with its reference diode under the two 4.2 pF units of the load gate filter, and the feedback network, where the replica XMRR sits beside XMRF under Cf. `layout/wiring.py` holds the few wiring helpers that the compensation cell will use too. `make gds` builds `build/gds/*.gds`, and `make plot` draws the picture below.
+The two cells of the core are drawn by `layout/gyr_preamp.py` and `layout/gyr_comp.py` from the kit's PCells at one channel pitch, 55 um high with `vss` along the bottom and `vdd` along the top, so that 128 channels stack into a column 7.04 mm tall. Every net runs on its own Metal4 track along the cell, and each device reaches its tracks on Metal3. `layout/wiring.py` holds the wiring helpers that both scripts use. `make gds` builds `build/gds/*.gds`, and `make plot` draws the picture below (the compensation above the preamplifier).
 
-![gyr_preamp layout](doc/gyr_core_layout.png)
+| cell | width | height | area |
+|---|---|---|---|
+| `gyr_preamp` | 858 um | 55 um | 47,190 um2 |
+| `gyr_comp` | 570 um | 55 um | 31,350 um2 |
 
-The figures below come from the extracted layout, except where the table says schematic.
+In the preamplifier `in` enters on the left edge, and `pre`, `pf`, `fb`, `vcon` and the two bias pins leave on the right edge. From left to right the cell holds the cascode and sink gate bypass, the `vdd_pre` decoupling, the input device in its own ntap and ptap rings, the fold-sink degeneration with the reference and follower resistors beside it, the sink reference diode next to the sinks and the cascode (with the bias resistors and gate filters above them), the PMOS load with its reference diode under the two 4.2 pF units of the load gate filter, and the feedback network, where the replica XMRR sits beside XMRF under Cf.
+
+In the compensation `isink` leaves on the left edge, towards the input, and `pre`, `vcon` and `icomp` enter on the right edge. The devices stand in one row along the bottom with the poly resistors above them, and the three C1 units (98 by 45 um each) cover the left half of the cell with their bottom plates on `vss`. From left to right the row holds:
+
+1. MC3 beside its replica XMC3R, and the C1 floor follower XMFL beside XMFLR (R3R lies beside R3 above them).
+2. The floor enable and limit, the C1 discharge and the bias reference.
+3. A PMOS well with the bias diode, the floor devices and the fast pair's tail.
+4. The sinks of the followers side by side, then the followers MFR and MF1 between dummies.
+5. A PMOS well with the discharge comparator and the fast pair, where MPR sits beside MPA.
+6. The rectifier, sink mirror and booster in a region of their own, with 15 um left free at its right end.
+7. The slow pair in common centroid (dummy, MC1, MC2, MC2, MC1, dummy) after its self-cascoded tail, then the NMOS mirror and the two PMOS mirrors, each group between dummies.
+
+The followers, the fast pair and the rectifier sit next to each other because the fast path's loop margin is sensitive to the wiring on `t` and `x`, which carry 27 and 11 fF of wiring (see the design failure note "Fast-path margin lost to wiring"). For the same reason their Metal4 tracks are the lowest ones, which keeps their Metal3 drops short. ROFF is folded into four 120 um segments, and RA and RA2 above it are one array of 38.5 um segments (two for RA and eight for RA2). LVS merges the segments in series. The C1 net keeps the name `c1` in the extracted netlist, where the `fast_loop` bench reaches it as `xcore.xcomp.c1`.
+
+![gyr_preamp and gyr_comp layout](doc/gyr_core_layout.png)
+
+The figures below come from the extracted layouts, except where the table says schematic. The first table was made with only the preamplifier drawn.
 
 | check or row | result | command |
 |---|---|---|
@@ -60,6 +79,17 @@ The figures below come from the extracted layout, except where the table says sc
 | peaking_time and charge_gain, ff_hot, 20 pF | 61.7 ns, 44.4 mV/MIP | `signoff sim signoff/gyrstrip.toml pulse --corner ff_hot --at cdet=20p` |
 | preamp_phase_margin, tt, 5 pF | 64.7 deg (schematic 64.3) | `signoff sim signoff/gyrstrip.toml loop --corner tt --at cdet=5p` |
 | enc_10pf, 10 pF | 896 e at tt, 1005 e at ff_hot | `signoff sim signoff/gyrstrip.toml noise --corner CORNER --at cdet=10p` |
+
+With both cells drawn the extracted core gives the figures below. The schematic column of the fast path is the core with the preamplifier extracted and the compensation from its schematic.
+
+| check or row | result | command |
+|---|---|---|
+| DRC, kit deck, both cells | 0 errors | `signoff run signoff/gyr_core.toml --only drc,lvs,pex` |
+| LVS, both cells | match | as above |
+| comp_max_sink (≥ 5 uA) | 22.9, 17.7, 27.0 uA at tt, ss_cold, ff_hot | `signoff sim signoff/gyr_core.toml comp_sink --corner CORNER` |
+| fast_path_phase_margin, tt | 27.8 to 54.3 deg (schematic 34.0 to 55.7) | `signoff sim signoff/gyrstrip.toml fast_loop --corner tt` |
+LOOP_ROWS
+BASELINE_ROWS
 
 ## Commands
 
