@@ -313,6 +313,20 @@ Fast-path margin lost to wiring
    figures are from ``signoff sim signoff/gyrstrip.toml fast_loop --corner
    tt``.
 
+Loop bench without an operating point at 5 uA (open)
+   With the drawn compensation in the core, ``signoff sim
+   signoff/gyrstrip.toml loop --corner tt`` finds no operating point with
+   5 uA of leakage, at 5 pF and at 20 pF. Gmin and source stepping fail,
+   and every transient operating point ends with "timestep too small" after
+   several minutes. Without leakage it converges and reads 67.5 and 89.7
+   degrees at 5 pF and 84.4 and 89.7 degrees at 20 pF for the preamplifier
+   and the compensation. The same case with the compensation from its
+   schematic converges by gmin stepping in about a minute (64.7 and 82.0
+   degrees at 5 pF), and the ``fast_loop`` bench, which holds C1, converges
+   with the drawn cell at 5 uA too. The extracted cell has no floating net.
+   A nodeset for C1 and ``pre`` in the loop bench, taken from a
+   ``fast_loop`` operating point, is the next thing to try.
+
 Baseline bench finds one hit with the node shunt (open)
    ``signoff sim signoff/gyrstrip.toml baseline --corner ss_cold --at
    cdet=20p`` reports no figure, on the extracted core and on the schematics
@@ -321,7 +335,7 @@ Baseline bench finds one hit with the node shunt (open)
    at which the hit finder in ``tools/measure.py`` ends a pulse, so the two
    check hits merge into one that spans the whole record. With the median
    current of ``Vq`` subtracted before the hits are found, the same records
-   give a shift of 0.034 mV, a settling time of 3.79 us and a check ratio of
+   give a shift of 0.034 mV, a settling time of 3.80 us and a check ratio of
    0.997 on the extracted core (0.036 mV and 3.79 us on the schematics). The
    hit finder should measure its floor from the baseline current, and that
    change is left to the measurement code with its tests.

@@ -161,7 +161,7 @@ folded(195.92, 11.5, 120, 4, "r", "r0")
 folded(314.72, 17.1, 38.5, 2, "p", "pa")
 folded(314.72, 17.1 + 2 * PITCH, 38.5, 8, "p", "pa2", stub=2.0)
 
-# C1, three MIM units across the cell, bottom plates on vss
+# C1, three MIM units turned to lie along the left half, bottom plates on vss
 gap = 7.0
 lefts = [12.0 + index * (98.0 + gap) for index in range(3)]
 c1_y = draw.tracks["c1"][0]

@@ -80,7 +80,7 @@ The figures below come from the extracted layouts, except where the table says s
 | preamp_phase_margin, tt, 5 pF | 64.7 deg (schematic 64.3) | `signoff sim signoff/gyrstrip.toml loop --corner tt --at cdet=5p` |
 | enc_10pf, 10 pF | 896 e at tt, 1005 e at ff_hot | `signoff sim signoff/gyrstrip.toml noise --corner CORNER --at cdet=10p` |
 
-With both cells drawn the extracted core gives the figures below. The schematic column of the fast path is the core with the preamplifier extracted and the compensation from its schematic.
+With both cells drawn the extracted core gives the figures below. In the fast-path and loop rows, schematic means the compensation from its schematic beside the extracted preamplifier, and in the baseline row both cells from their schematics.
 
 | check or row | result | command |
 |---|---|---|
@@ -88,8 +88,9 @@ With both cells drawn the extracted core gives the figures below. The schematic 
 | LVS, both cells | match | as above |
 | comp_max_sink (≥ 5 uA) | 22.9, 17.7, 27.0 uA at tt, ss_cold, ff_hot | `signoff sim signoff/gyr_core.toml comp_sink --corner CORNER` |
 | fast_path_phase_margin, tt | 27.8 to 54.3 deg (schematic 34.0 to 55.7) | `signoff sim signoff/gyrstrip.toml fast_loop --corner tt` |
-LOOP_ROWS
-BASELINE_ROWS
+| preamp_phase_margin and comp_phase_margin, tt, no leakage | 67.5 and 89.7 deg at 5 pF, 84.4 and 89.7 deg at 20 pF | `signoff sim signoff/gyrstrip.toml loop --corner tt` |
+| the same with 5 uA | no operating point (see the design failure note "Loop bench without an operating point at 5 uA"), schematic 64.7 and 82.0 deg at 5 pF | as above |
+| baseline_shift and baseline_settle, ss_cold, 20 pF | no figure, because the hit finder merges the two check hits (see the design failure note "Baseline bench finds one hit with the node shunt"). With the median current of `Vq` removed, 0.034 mV and 3.80 us (schematic 0.036 mV and 3.79 us) | `signoff sim signoff/gyrstrip.toml baseline --corner ss_cold --at cdet=20p` |
 
 ## Commands
 
