@@ -327,6 +327,58 @@ Fast path ringing while it conducts
    signoff/gyrstrip.toml mismatch --corner ss_cold``) all pass, with
    ``pre`` 1.0 to 18.1 mV from VCON and gains of 44.8 to 56.3 mV/MIP.
 
+Late handover at ss_cold after the lagged fast sink (open)
+   With the lagged fast sink the start-up at ss_cold with no leakage reads
+   23.7 us, and the hit 20 us after the 10 us ramp reads 0.83 of a settled
+   hit. A run of the same deck with the internal nodes saved shows where the
+   time goes. For about 14 us after the ramp ``in`` charges through the
+   feedback resistor from 0.26 V towards its operating level near 0.57 V,
+   and ``pre`` sits at the top rail from about 6 to 13 us. The C1 discharge
+   fires there and takes C1 from 0.06 V to 0.02 V. When ``pre`` comes down,
+   about 15 us after the ramp, it stays 160 mV below VCON, where the fast
+   pair conducts only a little. The C1 floor then lifts C1 at about 37 mV/us
+   (0.74 uA), and C1 reaches its final 0.26 V only about 21 us after the
+   ramp. The floor's target (the replica gate, 0.27 V) already lies above
+   the final C1, so the climb is set by the floor's source MCO, which copies
+   only part of the enable current while the pair sits at its edge.
+
+   The attempts below were run with ``signoff sim signoff/gyrstrip.toml
+   startup --corner ss_cold --at ileak=0 -j 2``, with no leakage. The figure
+   for the 10 us ramp is followed by its check hit.
+
+   ==========================================  ==============  ==============
+   change                                      10 us ramp, us  1 us ramp, us
+   ==========================================  ==============  ==============
+   none (cell as kept)                         23.7 (0.83)     30.8
+   replica XMGR at 200 nA instead of 40 nA     23.6 (0.83)     30.8
+   source MCO 16 units instead of 8            21.0 (0.90)     29.3
+   source MCO 32 units                         20.01 (0.94)    28.5
+   source MCO 48 units                         20.01 (0.94)    28.4
+   MCO 32 units, discharge limit 300 nA        20.01 (0.95)    28.0
+   ==========================================  ==============  ==============
+
+   A booster of three quarters of the sink (MNB of three units) left the C1
+   climb unchanged in the run with internal nodes, because the fast pair
+   carries little current at its edge. With a stronger floor source the
+   check hit passes, but ``out`` is still more than 10 mV from its final
+   level just before the hit, while ``pre`` rises out of the fast path's
+   edge, so the row reads 20.01 us and stays missed. With 32 units C1
+   already stands at 0.18 V at the end of the ramp, and the discharge takes
+   it down to 0.04 V while ``pre`` is railed, so most of the climb is made
+   twice. A discharge that stays off until the preamplifier has come up
+   would save it, but a weaker discharge also slows the recovery from the
+   C1 overshoot after a leakage step. The 32-unit source also costs other
+   cases. At tt with no leakage the row reads 12.0 us instead of 8.5 us
+   (18.7 us instead of 16.1 us after a 1 us ramp). At ss_cold with 5 uA the
+   settled reference run comes out in a wrong state, so the check hits read
+   -21.7 and -21.3 of its hit and the row reads 61.0 us, although the ramp
+   record itself settles within about 18 us. The wait is set by the
+   charge of ``in``, which the compensation cannot hasten because it only
+   sinks current. The cell is kept as it was. A preamplifier that reaches
+   its operating point sooner after the ramp is the next candidate, with
+   the stronger floor source on top, whose off-current at ff_hot must then
+   be checked against the slow pair's range.
+
 Shaper and buffer
 -----------------
 
