@@ -49,7 +49,7 @@ rail-check:
 # every block's shortest bench at the crossings of the corner ranges, three
 # runs at a time, then the tables of doc/crossings.rst
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings/crossings.toml)
-CROSSING_BENCHES := loop pulse shaper_loop power
+CROSSING_BENCHES := loop fast_loop pulse shaper_loop power
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
 
 crossings:

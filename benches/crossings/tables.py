@@ -12,6 +12,7 @@ CONFIGURATION = os.path.join(os.path.dirname(os.path.abspath(__file__)), "crossi
 
 BENCHES = {
     "loop": ("Preamplifier and compensation loops (bench loop)", "gyr_preamp and gyr_comp"),
+    "fast_loop": ("Compensation fast-path loop (bench fast_loop)", "gyr_comp"),
     "pulse": ("Pulse gain and peaking time (bench pulse)", "gyr_preamp, gyr_shaper and gyr_buffer"),
     "shaper_loop": ("Shaper amplifier loop (bench shaper_loop)", "gyr_shaper"),
     "power": ("Supply currents at rest (bench power)", "gyr_bias and the whole channel"),
