@@ -372,32 +372,63 @@ Fast-path margin lost to wiring
    figures are from ``signoff sim signoff/gyrstrip.toml fast_loop --corner
    tt``.
 
-Loop bench without an operating point at 5 uA (open)
-   With the drawn compensation in the core, ``signoff sim
-   signoff/gyrstrip.toml loop --corner tt`` finds no operating point with
-   5 uA of leakage, at 5 pF and at 20 pF. Gmin and source stepping fail,
-   and every transient operating point ends with "timestep too small" after
-   several minutes. Without leakage it converges and reads 67.5 and 89.7
-   degrees at 5 pF and 84.4 and 89.7 degrees at 20 pF for the preamplifier
-   and the compensation. The same case with the compensation from its
-   schematic converges by gmin stepping in about a minute (64.7 and 82.0
-   degrees at 5 pF), and the ``fast_loop`` bench, which holds C1, converges
-   with the drawn cell at 5 uA too. The extracted cell has no floating net.
-   A nodeset for C1 and ``pre`` in the loop bench, taken from a
-   ``fast_loop`` operating point, is the next thing to try.
+   With the lagged sink of "Fast path ringing while it conducts" drawn, the
+   extracted cell carries 15.7 fF on ``x``, 27.0 fF on ``t`` and 20.6 fF on
+   ``xl``. The RL heads sit right above the MNO and MNL gates, and CL lies
+   over the slow pair rather than over the ``x`` and ``t`` tracks. The
+   margin now loses at most 0.02 degrees to the wiring. Over 5 and 20 pF and
+   1 and 5 uA the extracted core reads 69.7 to 77.5 degrees at tt, 68.2 to
+   76.8 at ss_cold and 64.5 to 75.1 at ff_hot, and the same core with the
+   compensation from its schematic reads 69.2 to 76.8, 68.3 to 76.3 and
+   64.1 to 74.5. The remaining gap to the table of that note comes from the
+   extracted preamplifier.
 
-Baseline bench finds one hit with the node shunt (open)
+Rail tie on a device drop
+   The first drawing of the lagged sink failed M3.a and M3.b at
+   (475.0, 0.9). The sink mirror group had grown by 25 um, and one of the
+   vss ties of the substrate rail, drawn at a fixed x, now sat on the Metal3
+   drop of a device pin. Each rail piece is now tied at the free place
+   nearest its middle, at least 1 um from every device drop, and resized
+   devices move the ties with them.
+
+Loop bench without an operating point at 5 uA
+   With both cells extracted, ``signoff sim signoff/gyrstrip.toml loop
+   --corner tt --at ileak=5u`` found no operating point. Gmin and source
+   stepping failed, and the transient operating point ended with "timestep
+   too small". Nodesets on ``pre``, ``in`` and C1, and then on every net of
+   the compensation, taken from the operating point with the compensation
+   from its schematic, did not help either. A sweep of C1 through a
+   holding source shows why. At tt and 5 pF the hold carries 21 nA at
+   0.725 V, where the fast path conducts, 1 nA at 0.730 V and -182 nA at
+   0.735 V, where the discharge sets in. C1 therefore rests in a window of
+   about 0.2 mV in which the slow pair alone balances, and Newton does not
+   find it. The schematic happens to converge in it by gmin stepping.
+
+   The bench now holds C1 with the same fixture as ``fast_loop`` (a source
+   behind 1 Ohm and a coil, here 1 TH) and finds the level at which the
+   hold carries no current. The hold steps down from 1.05 V in 25 mV sweeps
+   until its current turns positive, and two finer sweeps then bracket the
+   zero to 0.1 uV. The sweeps stop there because at ss_cold with 5 uA a
+   hold below about 0.7 V, where the fast path carries the leakage, again
+   had no operating point. The fixture then carries under 1.2 pA
+   (printed as ``hold_pa``) against the 10 nA tail of the slow pair, and the
+   coil is 6 TOhm at 1 Hz, the lowest swept frequency. The other channels
+   are held by altering the copy capacitors, as in ``fast_loop``, because a
+   reset would drop the hold level. At tt, 5 pF and no leakage the bench
+   reads 67.60 and 89.73 degrees with the fixture and without it.
+
+Baseline bench finds one hit with the node shunt
    ``signoff sim signoff/gyrstrip.toml baseline --corner ss_cold --at
-   cdet=20p`` reports no figure, on the extracted core and on the schematics
-   alike. The 1 TOhm node shunt draws about 0.57 pA through ``Vq`` from the
-   strip, which is more than the 0.38 pA (a millionth of the hit current)
-   at which the hit finder in ``tools/measure.py`` ends a pulse, so the two
-   check hits merge into one that spans the whole record. With the median
-   current of ``Vq`` subtracted before the hits are found, the same records
-   give a shift of 0.034 mV, a settling time of 3.80 us and a check ratio of
-   0.997 on the extracted core (0.036 mV and 3.79 us on the schematics). The
-   hit finder should measure its floor from the baseline current, and that
-   change is left to the measurement code with its tests.
+   cdet=20p`` reported no figure, on the extracted core and on the
+   schematics alike. The 1 TOhm node shunt drew about 0.57 pA through
+   ``Vq`` from the strip, which is more than the 0.38 pA (a millionth of the
+   hit current) at which the hit finder in ``tools/measure.py`` ends a
+   pulse, so the two check hits merged into one that spanned the whole
+   record. The configurations now carry a 10 TOhm shunt, which draws about
+   0.06 pA. With both cells drawn and the lagged sink, the same run reads a
+   shift of 0.037 mV, a settling time of 17.3 us and a check ratio of 0.996.
+   The hit finder still takes a fixed floor, so a shunt of 1 TOhm or less
+   must not come back.
 
 Shaper and buffer
 -----------------

@@ -6,7 +6,7 @@ import sys
 from wiring import Drawing, mos, resistor, tap
 
 # Same pitch as gyr_preamp: 55 um high, vss at y = 0 and vdd at the top.
-WIDTH = 570.0
+WIDTH = 580.0
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NMOS_Y = 2.5
 PMOS_Y = 4.5
@@ -15,7 +15,7 @@ draw = Drawing("gyr_comp")
 
 # Metal4 tracks at 1.1 um pitch, the fast-path nodes lowest so that their
 # Metal3 drops stay short, and t between quiet neighbours
-nets = ("x", "pb", "t", "q", "r0", "r", "p", "pa", "pa2", "bp", "bpn", "isink", "s3", "s3r", "g3", "tmid",
+nets = ("x", "pb", "t", "q", "r0", "r", "p", "pa", "pa2", "bp", "bpn", "xl", "isink", "s3", "s3r", "g3", "tmid",
         "tail", "d1", "d2", "d3", "c1", "fl", "vg", "cl", "cd", "y", "dl", "z", "pre", "icomp", "vcon")
 for index, net in enumerate(nets):
     draw.track(net, 16.6 + 1.1 * index)
@@ -23,10 +23,12 @@ draw.track("vss", 1.0, 2.0)
 draw.track("vdd", 53.75, 2.5)
 
 
-def row(x, devices):
+def row(x, devices, placed=None):
     """Devices side by side from x, one diffusion each; returns the next free x."""
     for kind, w, l, ng, d, g, s in devices:
         pins = mos(draw, kind, x, NMOS_Y if kind == "nmos" else PMOS_Y, w, l, ng, d=d, g=g, s=s)
+        if placed is not None:
+            placed.append(pins)
         x = pins["d"][0] + 1.55
     return x
 
@@ -43,12 +45,11 @@ FOLLOWER_DUMMY = ("nmos", 4, 2, 1, "vss", "vss", "vss")
 MIRROR_DUMMY = ("nmos", 1, 4, 1, "vss", "vss", "vss")
 PMOS_MIRROR_DUMMY = ("pmos", 1, 4, 1, "vdd", "vdd", "vdd")
 
-# substrate rail along the bottom, tied to vss clear of the device pins
-for start, tie in zip(range(0, int(WIDTH), 110), (55.0, 148.5, 230.0, 385.0, 475.3, 563.5)):
-    length = min(110.0, WIDTH - 1.0 - start)
+# substrate rail along the bottom, tied to vss once the devices are placed
+RAIL = 110.0
+for start in range(0, int(WIDTH), int(RAIL)):
+    length = min(RAIL, WIDTH - 1.0 - start)
     draw.place("ptap1", {"w": f"{length:g}u", "l": "1u"}, start + 0.5, 0.3)
-    draw.via(tie, 0.8, "Metal1", "Metal3", columns=2)
-    draw.drop("vss", tie, 0.8)
 
 # leakage sink beside its replica, C1 floor follower beside its replica
 x = row(3.0, [("nmos", 2, 8, 1, "isink", "c1", "s3"),
@@ -96,19 +97,25 @@ x = row(well_left + 2.5, [("pmos", 2, 1, 1, "q", "pb", "vdd"),
                           ("pmos", 2, 0.5, 1, "y", "t", "pa2")])
 well(well_left, x + 0.5)
 
-# Rectifier, sink mirror and booster. They keep a region of their own with
-# 15 um spare at its right end for the lag of the fast path.
+# Rectifier, then the sink mirror and booster as one group of 1/2 um unit
+# fingers between dummies: MND two units, MNO one, MNL three on the lagged
+# node xl, MNB two.
+UNIT_DUMMY = ("nmos", 1, 2, 1, "vss", "vss", "vss")
+group = []
 x = row(x + 3.0, [("nmos", 1, 2, 1, "x", "icomp", "vss"),
-                  ("nmos", 1, 2, 1, "x", "x", "vss"),
-                  ("nmos", 2, 2, 1, "isink", "x", "vss"),
-                  ("nmos", 1.5, 2, 1, "bpn", "x", "vss"),
-                  ("nmos", 4, 0.5, 1, "bp", "isink", "bpn"),
-                  ("nmos", 2.5, 2, 1, "c1", "vss", "vss")])
+                  UNIT_DUMMY,
+                  ("nmos", 2, 2, 2, "x", "x", "vss"),
+                  ("nmos", 1, 2, 1, "isink", "x", "vss"),
+                  ("nmos", 3, 2, 3, "isink", "xl", "vss"),
+                  ("nmos", 2, 2, 2, "bpn", "x", "vss"),
+                  UNIT_DUMMY], group)
+x = row(x, [("nmos", 4, 0.5, 1, "bp", "isink", "bpn"),
+            ("nmos", 2.5, 2, 1, "c1", "vss", "vss")])
 well_left = x + 1.0
 x = row(well_left + 2.5, [("pmos", 2, 1, 1, "bp", "bp", "vdd"),
                           ("pmos", 2, 1, 1, "c1", "bp", "vdd")])
 well(well_left, x + 0.5)
-x += 15.0
+lag_left = x + 3.0
 
 # slow pair in common centroid with its self-cascoded tail, NMOS mirror
 x = row(x + 1.0, [("nmos", 0.5, 40, 1, "tmid", "icomp", "vss"),
@@ -133,23 +140,37 @@ x = row(well_left + 2.5, [PMOS_MIRROR_DUMMY,
                           ("pmos", 1, 4, 1, "d2", "d2", "vdd"),
                           PMOS_MIRROR_DUMMY])
 well(well_left, x + 0.5)
+if x + 1.0 > WIDTH:
+    sys.exit(f"the device row ends at {x:.2f} um, past the cell edge")
 
 
 # Segments closer than 1.4 um leave pSD, EXTBlock and SalBlock notches.
 PITCH = 1.4
 
 
-def folded(x, y, length, segments, first_net, last_net, stub=1.0):
-    """A serial rppd of equal segments from (x, y) upwards, both heads at the right."""
+def folded(x, y, length, segments, first_net, last_net, stub=1.0, kind="rppd"):
+    """A serial poly resistor of equal segments from (x, y) upwards, both heads at the right."""
     params = {"w": "0.5u", "l": f"{length:g}u", "NumberOfSegments": segments,
               "SegmentConnection": "Serial", "SegmentSpacing": f"{PITCH:g}u"}
-    draw.place("rppd", params, x + length, y, rotation=90)
+    draw.place(kind, params, x + length, y, rotation=90)
     head = x + length + 0.28
     top = y + (segments - 1) * PITCH + 0.25
     draw.rect("Metal1", head - 0.15, top - 0.15, head + stub + 0.2, top + 0.15)
     for net, head_x, head_y in ((first_net, head, y + 0.25), (last_net, head + stub, top)):
         draw.via(head_x, head_y, "Metal1", "Metal3")
         draw.drop(net, head_x, head_y)
+
+
+# Each rail piece is tied to vss at the free place nearest its middle, 1 um
+# clear of every device drop.
+for start in range(0, int(WIDTH), int(RAIL)):
+    middle = start + min(RAIL, WIDTH - 1.0 - start) / 2
+    for step in range(200):
+        tie = middle + (step + 1) // 2 * 0.5 * (-1) ** step
+        if all(abs(tie - drop_x) > 1.0 for _, drop_x, low, _ in draw.drops if low < 2.0):
+            break
+    draw.via(tie, 0.8, "Metal1", "Metal3", columns=2)
+    draw.drop("vss", tie, 0.8)
 
 
 # Poly resistors above the devices, their heads placed clear of the device
@@ -161,15 +182,37 @@ folded(195.92, 11.5, 120, 4, "r", "r0")
 folded(314.72, 17.1, 38.5, 2, "p", "pa")
 folded(314.72, 17.1 + 2 * PITCH, 38.5, 8, "p", "pa2", stub=2.0)
 
+# RL above the fast pair, four 85 um rhigh segments, with the x head right
+# above the MNO gate and the xl head right above the MNL gate
+rl_length = 85.0
+x_gate = group[3]["g"][0]
+xl_gate = group[4]["g"][0]
+folded(x_gate - 0.28 - rl_length, 32.5, rl_length, 4, "x", "xl", stub=xl_gate - x_gate, kind="rhigh")
+
+
+def mim_bottom(left, length):
+    """Metal5 ties from a MIM bottom plate down to the vss track."""
+    for xv in range(int(left) + 3, int(left + length) - 2, 6):
+        draw.rect("Metal5", xv - 0.5, 0.5, xv + 0.5, 1.6)
+        draw.via(xv, 1.0, "Metal4", "Metal5", columns=2)
+
+
+# CL over the slow pair, top plate out to the left onto the xl track
+xl_y = draw.tracks["xl"][0]
+draw.place("cmim", {"w": "45u", "l": "45u"}, lag_left, 2.0)
+mim_bottom(lag_left, 45.0)
+draw.rect("TopMetal1", lag_left - 5.0, xl_y - 2.5, lag_left + 2.0, xl_y + 2.5)
+draw.via(lag_left - 3.5, xl_y, "Metal4", "TopMetal1", columns=2, rows=2)
+draw.track_x["xl"].append(lag_left - 3.5)
+draw.label("TopMetal1", lag_left + 22.5, xl_y, "xl")
+
 # C1, three MIM units turned to lie along the left half, bottom plates on vss
 gap = 7.0
 lefts = [12.0 + index * (98.0 + gap) for index in range(3)]
 c1_y = draw.tracks["c1"][0]
 for left in lefts:
     draw.place("cmim", {"w": "45u", "l": "98u"}, left + 98.0, 2.0, rotation=90)
-    for xv in range(int(left) + 3, int(left + 98.0) - 2, 6):
-        draw.rect("Metal5", xv - 0.5, 0.5, xv + 0.5, 1.6)
-        draw.via(xv, 1.0, "Metal4", "Metal5", columns=2)
+    mim_bottom(left, 98.0)
 for left in lefts[:2]:
     middle = left + 98.0 + gap / 2
     draw.rect("TopMetal1", left + 96.0, c1_y - 2.5, left + 98.0 + gap + 2.0, c1_y + 2.5)

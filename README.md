@@ -50,7 +50,7 @@ The two cells of the core are drawn by `layout/gyr_preamp.py` and `layout/gyr_co
 | cell | width | height | area |
 |---|---|---|---|
 | `gyr_preamp` | 858 um | 55 um | 47,190 um2 |
-| `gyr_comp` | 570 um | 55 um | 31,350 um2 |
+| `gyr_comp` | 580 um | 55 um | 31,900 um2 |
 
 In the preamplifier `in` enters on the left edge, and `pre`, `pf`, `fb`, `vcon` and the two bias pins leave on the right edge. From left to right the cell holds the cascode and sink gate bypass, the `vdd_pre` decoupling, the input device in its own ntap and ptap rings, the fold-sink degeneration with the reference and follower resistors beside it, the sink reference diode next to the sinks and the cascode (with the bias resistors and gate filters above them), the PMOS load with its reference diode under the two 4.2 pF units of the load gate filter, and the feedback network, where the replica XMRR sits beside XMRF under Cf.
 
@@ -61,10 +61,10 @@ In the compensation `isink` leaves on the left edge, towards the input, and `pre
 3. A PMOS well with the bias diode, the floor devices and the fast pair's tail.
 4. The sinks of the followers side by side, then the followers MFR and MF1 between dummies.
 5. A PMOS well with the discharge comparator and the fast pair, where MPR sits beside MPA.
-6. The rectifier, sink mirror and booster in a region of their own, with 15 um left free at its right end.
+6. The rectifier XMX0, then the sink mirror and booster as one group of 1/2 um unit fingers between dummies (MND two units, MNO one, MNL three, MNB two), MNBE, MNBX and a PMOS well with the booster mirror.
 7. The slow pair in common centroid (dummy, MC1, MC2, MC2, MC1, dummy) after its self-cascoded tail, then the NMOS mirror and the two PMOS mirrors, each group between dummies.
 
-The followers, the fast pair and the rectifier sit next to each other because the fast path's loop margin is sensitive to the wiring on `t` and `x`, which carry 27 and 11 fF of wiring (see the design failure note "Fast-path margin lost to wiring"). For the same reason their Metal4 tracks are the lowest ones, which keeps their Metal3 drops short. ROFF is folded into four 120 um segments, and RA and RA2 above it are one array of 38.5 um segments (two for RA and eight for RA2). LVS merges the segments in series. The C1 net keeps the name `c1` in the extracted netlist, where the `fast_loop` bench reaches it as `xcore.xcomp.c1`.
+The followers, the fast pair and the rectifier sit next to each other because the fast path's loop margin is sensitive to the wiring on `t` and `x`, which carry 27.0 and 15.7 fF of wiring (see the design failure note "Fast-path margin lost to wiring"). For the same reason their Metal4 tracks are the lowest ones, which keeps their Metal3 drops short. ROFF is folded into four 120 um segments, and RA and RA2 above it are one array of 38.5 um segments (two for RA and eight for RA2). The lag resistor RL is four 85 um rhigh segments above the fast pair, with its `x` head right above the MNO gate and its `xl` head above the MNL gate, and the 3 pF unit CL lies over the slow pair with its top plate led out to the `xl` track. LVS merges the segments in series. The C1 net keeps the name `c1` in the extracted netlist, where the `fast_loop` bench reaches it as `xcore.xcomp.c1`.
 
 ![gyr_preamp and gyr_comp layout](doc/gyr_core_layout.png)
 
@@ -88,17 +88,20 @@ The figures below come from the extracted layouts, except where the table says s
 
 The crossover was read from the tt loop records with the Tian loop gain of `tools/measure.py`, at the bench's 20 points a decade.
 
-With both cells drawn the extracted core gives the figures below. In the fast-path and loop rows, schematic means the compensation from its schematic beside the extracted preamplifier, and in the baseline row both cells from their schematics.
+With both cells drawn the extracted core gives the figures below. Margins are the worst over 5 and 20 pF and over the row's leakage (1 and 5 uA for the fast path, 0 and 5 uA for the loop). In the fast-path row, schematic means the compensation from its schematic beside the extracted preamplifier.
 
-| check or row | result | command |
-|---|---|---|
-| DRC, kit deck, both cells | 0 errors | `signoff run signoff/gyr_core.toml --only drc,lvs,pex` |
-| LVS, both cells | match | as above |
-| comp_max_sink (≥ 5 uA) | 22.9, 17.7, 27.0 uA at tt, ss_cold, ff_hot | `signoff sim signoff/gyr_core.toml comp_sink --corner CORNER` |
-| fast_path_phase_margin, tt | 27.8 to 54.3 deg (schematic 34.0 to 55.7) | `signoff sim signoff/gyrstrip.toml fast_loop --corner tt` |
-| preamp_phase_margin and comp_phase_margin, tt, no leakage | 67.5 and 89.7 deg at 5 pF, 84.4 and 89.7 deg at 20 pF | `signoff sim signoff/gyrstrip.toml loop --corner tt` |
-| the same with 5 uA | no operating point (see the design failure note "Loop bench without an operating point at 5 uA"), schematic 64.7 and 82.0 deg at 5 pF | as above |
-| baseline_shift and baseline_settle, ss_cold, 20 pF | no figure, because the hit finder merges the two check hits (see the design failure note "Baseline bench finds one hit with the node shunt"). With the median current of `Vq` removed, 0.034 mV and 3.80 us (schematic 0.036 mV and 3.79 us) | `signoff sim signoff/gyrstrip.toml baseline --corner ss_cold --at cdet=20p` |
+| check or row | tt | ss_cold | ff_hot | command |
+|---|---|---|---|---|
+| DRC, kit deck, both cells | 0 errors | | | `signoff run signoff/gyr_core.toml --only drc,lvs,pex` |
+| LVS, both cells | match | | | as above |
+| comp_max_sink (≥ 5 uA) | 22.9 uA | | | `signoff sim signoff/gyr_core.toml comp_sink --corner tt` |
+| fast_path_phase_margin (≥ 60 deg) | 69.7 to 77.5 deg (schematic 69.2 to 76.8) | 68.2 to 76.8 deg (68.3 to 76.3) | 64.5 to 75.1 deg (64.1 to 74.5) | `signoff sim -j 2 signoff/gyrstrip.toml fast_loop --corner CORNER` |
+| preamp_phase_margin (≥ 55 deg) | 65.7 deg | 65.2 deg | 64.7 deg | `signoff sim -j 2 signoff/gyrstrip.toml loop --corner CORNER` |
+| comp_phase_margin (≥ 60 deg) | 77.6 deg | 75.0 deg | 81.7 deg | as above |
+| peaking_time and charge_gain at 20 pF | 62.7 ns, 45.9 mV/MIP | | | `signoff sim -j 2 signoff/gyrstrip.toml pulse --corner tt --at cdet=20p` |
+| baseline_shift, baseline_settle and check ratio at 20 pF | | 0.037 mV, 17.3 us, 0.996 | | `signoff sim -j 2 signoff/gyrstrip.toml baseline --corner ss_cold --at cdet=20p` |
+
+The loop bench holds C1 at its rest level through a test fixture, because Newton alone finds no operating point on the extracted core with leakage (see the design failure note "Loop bench without an operating point at 5 uA").
 
 ## Commands
 
