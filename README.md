@@ -34,7 +34,11 @@ CORE_TABLE
 
 The two cells of the core are drawn by `layout/gyr_preamp.py` and `layout/gyr_comp.py` from the kit's PCells at one channel pitch, 55 um high with `vss` along the bottom and `vdd` along the top, so that 128 channels stack into a column 7.04 mm tall, close to the 55 um pitch of the APV25. Every net runs on its own Metal4 track along the cell, and each device reaches its tracks on Metal3. `layout/wiring.py` holds the wiring helpers that both scripts use. `make gds` builds `build/gds/*.gds` (never committed), and `make plot` draws the picture below (the compensation above the preamplifier).
 
-AREA_TABLE
+| cell | width | height | area |
+|---|---|---|---|
+| `gyr_preamp` | 858 um | 55 um | 47,190 um2 |
+| `gyr_comp` | 580 um | 55 um | 31,900 um2 |
+| core (both cells side by side) | 1438 um | 55 um | 79,090 um2 |
 
 In the preamplifier `in` enters on the left edge, and `pre`, `pf`, `fb`, `vcon` and the two bias pins leave on the right edge. From left to right the cell holds the cascode and sink gate bypass, the `vdd_pre` decoupling, the input device in its own ntap and ptap rings, the fold-sink degeneration with the reference and follower resistors beside it, the sink reference diode next to the sinks and the cascode (with the bias resistors and gate filters above them), the PMOS load with its reference diode under the two 4.2 pF units of the load gate filter, and the feedback network, where the replica XMRR sits beside XMRF under Cf.
 
