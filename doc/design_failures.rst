@@ -482,6 +482,23 @@ Late handover at ss_cold after the lagged fast sink (open)
    the stronger floor source on top, whose off-current at ff_hot must then
    be checked against the slow pair's range.
 
+Wrong operating point at 5 uA on the extracted compensation (open)
+   With both core cells extracted, every startup case with 5 uA read a
+   settled reference hit of about -1/1000 of a real hit (settling printed as
+   61 us), and the linearity run at ss_cold with 5 uA read 23 %, in a CI run
+   of commit 74759ea. Both start their 5 uA state from an operating point.
+   At 5 uA C1 rests in a window of a fraction of a millivolt between the
+   onset of the fast path and that of the C1 discharge (found while the
+   loop bench was made to converge), and we take the wrong states for
+   operating points that Newton found outside that window; the inner nodes
+   of the failing runs were not read. The baseline bench, which reaches 5 uA by
+   a transient from the 0 uA state, settled correctly on the same netlists
+   (17.3 us and a check hit of 0.996 at ss_cold and 20 pF), and the loop and
+   fast_loop benches hold C1 at its rest level with a coil fixture. Until the
+   benches that start at 5 uA reach it the same way, the channel rows
+   simulate the compensation from its schematic and the extracted
+   preamplifier, and the case stands in the pending list.
+
 Shaper and buffer
 -----------------
 
