@@ -42,17 +42,24 @@ Fast path, C1 floor and C1 discharge
    input node, in parallel with Cf, and the preamplifier stays stable only
    while that conductance is below about 25 uS. The fast path is therefore a
    degenerated pair (about 20 uS at most), and the booster takes a fixed
-   share of its current. The ``fast_loop`` bench has since shown that
-   20 uS is still too much while the fast path carries leakage at 20 pF
-   (design failure notes, Compensation). The C1 floor and the C1 discharge were added for
+   share of its current. The ``fast_loop`` bench showed that 20 uS is still
+   too much while the fast path carries leakage at 20 pF, where the
+   preamplifier's closed-loop pole sits near a few MHz. Three quarters of
+   the fast sink now see the rectifier node through 1 MOhm and 3 pF (a pole
+   near 50 kHz), so the path keeps its DC conductance but the loop crosses
+   on the direct quarter near 2 MHz, and the booster is half the sink
+   current. A 5 uA step with a 10 ns edge now takes ``pre`` to its low rail
+   for a few microseconds at 20 pF before the lagged sink and the booster
+   take over, because a loop slow enough to be stable cannot absorb the
+   step inside the 150 mV window. The C1 floor and the C1 discharge were added for
    the power-up cases of the design review (R2). The booster passes
    through a cascode whose gate is on ``isink``, so it stays off while the
    fast sink and the start-up PMOS hold ``in`` low after a fast supply ramp.
 
 C1 in three units
    C1 is three ``cap_cmim`` units of 45 by 98 um (6.7 pF each), because one
-   MIM device may cover at most 5625 um2 and the core will be drawn at a
-   channel pitch near 55 um.
+   MIM device may cover at most 5625 um2 and the core is drawn at a
+   channel pitch of 55 um.
 
 Shaper feedback and gain
    The shaper's feedback resistor is a 280 kOhm rppd resistor rather than the
@@ -62,6 +69,6 @@ Shaper feedback and gain
    preamplifier did, and the peaking time left its window where process
    and temperature cross. The poly resistor holds the CR constant within
    2 % over temperature, and the gate capacitor keeps the MIM corner out of
-   the RC constant. Cc/Cfs is near 15 rather than 17, because the faster
-   preamplifier delivers nearly its ideal step and the gain at ff_hot and
-   5 pF would otherwise pass 70 mV/MIP.
+   the RC constant. Cc/Cfs is near 17 (1.56 pF against 92 fF), which puts
+   the chain gain near the middle of its window once the poly resistor and
+   the quieter preamplifier have taken their share at 20 pF.
