@@ -28,7 +28,14 @@ The mismatch row is the share of 40 fixed-seed samples at ss_cold that hold the 
 
 The drawn core has its own configuration, `signoff/gyr_core.toml`, with DRC, LVS, extraction, one row on each cell alone and the planted layout fault:
 
-CORE_TABLE
+| check or row | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| DRC, kit deck | 0 errors on both cells | | | 0 |
+| LVS | match (29 devices and 10 ports in `gyr_preamp`, 57 devices and 6 ports in `gyr_comp`) | | | match |
+| extracted wiring | 3256 fF in `gyr_preamp`, 1251 fF in `gyr_comp` | | | |
+| preamp_open_loop_gain, 100 Hz (extracted) | 70.8 dB | 69.7 dB | 70.1 dB | ≥ 66 dB |
+| comp_max_sink (extracted) | 22.9 uA | 17.4 uA | 27.5 uA | ≥ 5 uA |
+| planted layout fault (replica source on `fb`) | caught by LVS | | | caught |
 
 ## Layout
 
