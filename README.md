@@ -17,7 +17,7 @@ gyrstrip is one DC-coupled readout channel for silicon microstrip sensors, in IH
 
 ## Results
 
-The table is written by `python3 tools/results_table.py build/signoff/gyrstrip README.md` from the report of the `signoff run signoff/gyrstrip.toml` named below. Every row simulates the channel with `gyr_preamp` and `gyr_comp` extracted from their layouts by Magic (capacitance only) and the shaper, buffer and bias bank from their schematics with junction areas and estimated wire loads. signoff names such a mixed netlist "schematic" in its netlist column. Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0, 0.1, 1 and 5 uA, ramps of 1, 10 and 100 us, as the row names them). Stretch rows gate nothing.
+The table is written by `python3 tools/results_table.py build/signoff/gyrstrip README.md` from the report of the `signoff run signoff/gyrstrip.toml` named below. Every row simulates the channel with `gyr_preamp` extracted from its layout by Magic (capacitance only) and the other blocks from their schematics with junction areas. The drawn `gyr_comp` is still simulated from its schematic, which has lost its estimated wire loads to LVS, because its extracted netlist does not yet give a correct operating point at 5 uA (pending row `core_extracted_rows`). The netlist column gives signoff's own name for the netlist of each row. Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0, 0.1, 1 and 5 uA, ramps of 1, 10 and 100 us, as the row names them). Stretch rows gate nothing.
 
 RUN_LINE
 
