@@ -29,11 +29,15 @@ def limit_text(row):
     return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
 
 
+def number(value):
+    return f"{value:.0f}" if abs(value) >= 100 else f"{value:.3g}"
+
+
 def spread(values):
     low, high = min(values), max(values)
-    if f"{low:.3g}" == f"{high:.3g}":
-        return f"{low:.3g}"
-    return f"{low:.3g} to {high:.3g}"
+    if number(low) == number(high):
+        return number(low)
+    return f"{number(low)} to {number(high)}"
 
 
 def read_values(folder):
@@ -87,6 +91,8 @@ def table(folder, limits_path=LIMITS):
             cells = ["not measured"] * len(CORNERS)
         netlist = ", ".join(sorted(netlists.get(name, {"none"})))
         status = statuses.get(name)
+        if status is None and row.get("stretch"):
+            status = "stretch, gates nothing"
         if status is None:
             raise ReportError(f"the report has no verdict on row {name}")
         lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} | {netlist} | {status} |")
