@@ -497,7 +497,14 @@ Wrong operating point at 5 uA on the extracted compensation (open)
    fast_loop benches hold C1 at its rest level with a coil fixture. Until the
    benches that start at 5 uA reach it the same way, the channel rows
    simulate the compensation from its schematic and the extracted
-   preamplifier, and the case stands in the pending list.
+   preamplifier, and the case stands in the pending list. In the next CI run
+   (commit 1655b67, schematic compensation, extracted preamplifier) the
+   mismatch bench, whose offset run also starts at 5 uA from an operating
+   point, passed only 11 of 40 samples at ss_cold, with offsets of 60 to
+   87 mV in the other 29 and every gain in its window, and signoff noted an
+   operating point found only by the transient fallback. The fix, not yet
+   made, is to reach 5 uA by a transient in the startup reference, the
+   linearity run and the mismatch offset run, as the baseline bench does.
 
 Shaper and buffer
 -----------------

@@ -49,7 +49,7 @@ The run is the `bash .ci/run` of commit `1655b67` on a clean clone with an empty
 
 The mismatch row is the share of 40 fixed-seed samples at ss_cold that hold the gain at 5 and 20 pF and keep `pre` within 60 mV of VCON at 5 uA. It read 0.275 (11 of 40), with every sample's gain in its window and 29 offsets between 60 and 87 mV, and signoff noted that the bench's operating point converged only by ngspice's transient fallback. The same bench passed 40 of 40 with the schematic preamplifier (offsets 1 to 18 mV), so the 5 uA operating point is suspect, as in the pending row `core_extracted_rows`. Power is read at the channel's own pins. The phase margins are the lower of two runs, with the 127 other channels on the shared rail moving with this one and held still. The open rows are listed with their reasons in `signoff/pending`, and `doc/design_review.rst` gives the review findings with the runs that cover them.
 
-The drawn core has its own configuration, `signoff/gyr_core.toml`, with DRC, LVS, extraction, one row on each cell alone and the planted layout fault:
+The drawn core has its own configuration, `signoff/gyr_core.toml`, with DRC, LVS, extraction, one row on each cell alone and the planted layout fault. Its figures below come from the same CI run (commit `1655b67`, SIGNOFF PASS) and from the extracted layouts:
 
 | check or row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
