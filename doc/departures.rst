@@ -49,7 +49,9 @@ Fast path, C1 floor and C1 discharge
    near 50 kHz), so the path keeps its DC conductance but the loop crosses
    on the direct quarter near 2 MHz, and the booster is half the sink
    current. A 5 uA step with a 10 ns edge now takes ``pre`` to its low rail
-   for up to about 7 us (ss_cold, 20 pF) before the lagged sink and the booster
+   for up to about 7 us (ss_cold, 20 pF, schematic, in a ``signoff sim
+   signoff/gyrstrip.toml baseline --corner ss_cold`` run with inner nodes
+   saved) before the lagged sink and the booster
    take over, because a loop slow enough to be stable cannot absorb the
    step inside the 150 mV window. The C1 floor and the C1 discharge were added for
    the power-up cases of the design review (R2). The booster passes
