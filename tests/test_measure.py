@@ -88,6 +88,14 @@ def test_find_hits_charges_and_centres():
     assert hits[0][3] == pytest.approx(1e-6 + 5.5e-9, abs=0.1e-9)
 
 
+def test_find_hits_ignores_a_standing_probe_current():
+    time, _vout, current = crrc_record([(1e-6, 1.0, 0.05)], 2e-6)
+    hits = measure.find_hits(time, [value - 0.84e-12 for value in current])
+    assert len(hits) == 1
+    assert hits[0][0] > 0.9e-6
+    assert hits[0][2] / MIP_CHARGE == pytest.approx(1.0, rel=1e-3)
+
+
 def test_find_hits_refuses_empty_record():
     with pytest.raises(MeasureError):
         measure.find_hits([0.0, 1e-9, 2e-9], [0.0, 0.0, 0.0])

@@ -71,6 +71,11 @@ def find_hits(time, current, threshold_fraction=0.05):
     """
     if len(time) != len(current) or len(time) < 2:
         raise MeasureError("time and current must be equal lists of two or more points")
+    # With the extracted compensation the probe carried a standing 0.84 pA
+    # (startup bench, tt, 5 uA), above the floor at which a pulse ends. The
+    # median sample is that level, since pulses fill a small share of a record.
+    offset = sorted(current)[len(current) // 2]
+    current = [value - offset for value in current]
     peak = max(abs(value) for value in current)
     if peak <= 0:
         raise MeasureError("no charge was injected")
