@@ -20,10 +20,14 @@ save v(out) i(vq)
 tran 0.1n 1u 0 0.5n
 wrdata mismatch_20p.dat v(out) i(vq)
 
-alterparam leak_dc=5u
+* The 5 uA state is reached by a leakage step at 0.5 us from the state at
+* no leakage, since the operating point at 5 uA can land in a state that
+* the channel leaves only after tens of microseconds.
+alterparam leak_step=5u
+alterparam leak_step_time=0.5u
 reset
 save v(xchannel.pre) v(vcon)
-tran 10n 100n 0 10n
+tran 20n 50u 45u 20n
 wrdata mismatch_offset.dat v(xchannel.pre) v(vcon)
 .endc
 .end

@@ -3,13 +3,18 @@ gyrstrip startup: settling after a supply ramp
 .include ../cells/gyr_channel.spice
 .include testbench.inc
 .param ramp=10u
-.param cdet=10p sensor_cdet={cdet} leak_dc={ileak} ramp_time={ramp}
+.param cdet=10p sensor_cdet={cdet} ramp_time={ramp}
 
 xchannel in out vcon ibias sha0 sha1 sha2 vdd_pre vdd vss gyr_channel
 
-* settled reference hit at 1 us, then check hits 20 us and 60 us after the ramp
-Iq_reference 0 qnode PULSE(0 {reference_on*qmip/10n} 1u 1n 1n 9n 1)
+* The settled reference reaches its leakage by a step at 0.5 us from the
+* operating point at no leakage, because the operating point at 5 uA can
+* land in a state that the channel leaves only after tens of microseconds.
 .param reference_on=1
+.param leak_dc={(1-reference_on)*ileak} leak_step={reference_on*ileak} leak_step_time=0.5u
+
+* settled reference hit at 40 us, then check hits 20 us and 60 us after the ramp
+Iq_reference 0 qnode PULSE(0 {reference_on*qmip/10n} 40u 1n 1n 9n 1)
 Iq_early 0 qnode PULSE(0 {(1-reference_on)*qmip/10n} {ramp + 20u} 1n 1n 9n 1)
 Iq_late 0 qnode PULSE(0 {(1-reference_on)*qmip/10n} {ramp + 60u} 1n 1n 9n 1)
 .csparam tstop={ramp + 62u}
@@ -23,7 +28,7 @@ Iq_late 0 qnode PULSE(0 {(1-reference_on)*qmip/10n} {ramp + 60u} 1n 1n 9n 1)
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vq)
-tran 0.1n 2u 0 1n
+tran 1n 42u 0 2n
 wrdata startup_settled.dat v(out) i(vq)
 
 * the ramp run starts with every node at 0 V (uic), as the chip does
