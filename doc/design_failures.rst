@@ -686,3 +686,20 @@ Small charges measured short
    the record, so a 0.25 MIP pulse lost its edges and read 0.238 MIP, which
    showed as a false 0.18 % nonlinearity. Each pulse is now integrated out to
    where the current returns to zero.
+
+Railed reference hits with the extracted compensation
+   Once ``gyr_comp`` was simulated from its layout, every startup case with
+   5 uA read its reference hit as about -1/1000 of a check hit, and the
+   linearity run at ss_cold with 5 uA read 23 %. Two faults lay behind this.
+   The charge probe carried a standing 0.84 pA (tt, 5 uA), above the floor at
+   which the hit finder ends a pulse, so the reference pulse spread over the
+   whole record. The finder now subtracts the median probe current. The
+   operating point at 5 uA also converged to a state that is no equilibrium:
+   at ss_cold ``pre`` sat 81 mV above VCON with C1 at 0.95 V and ``in`` at
+   0.38 V, and a transient from there left it within about 20 us and ended
+   10 mV below VCON. The startup reference, the linearity run and the offset
+   run of the mismatch bench therefore start at no leakage and step the
+   leakage in at 0.5 us, as the chip sees it, and measure 30 to 45 us later.
+   At ss_cold the nominal offset then reads 9.5 mV and linearity with 5 uA
+   0.19 % (``signoff sim signoff/gyrstrip.toml mismatch --corner ss_cold
+   --samples 0`` and ``linearity --corner ss_cold``, extracted core).
