@@ -229,7 +229,7 @@ Booster pumping C1 to the rail after a fast supply ramp (open at ss_cold and ff_
    candidate. Figures are from ``signoff sim signoff/gyrstrip.toml startup
    --corner CORNER`` on the schematic.
 
-Slow pair range used up at ff_hot (open)
+Slow pair range used up at ff_hot
    At ff_hot and 5 uA the off-currents around C1 (booster, dummy,
    discharge) nearly match the 10 nA tail, so ``pre`` rests 58 mV below
    VCON with no mismatch. The 40 fixed-seed mismatch samples of the first
@@ -241,6 +241,14 @@ Slow pair range used up at ff_hot (open)
    not kept. Lowering the off-currents into C1 (booster and discharge
    devices with less leakage, or a dummy whose drain follows C1) is the
    next candidate.
+
+   Part of that offset came from the operating point. Reached by a leakage
+   step from no leakage (see "Railed reference hits with the extracted
+   compensation"), the nominal offset at ff_hot reads 45.8 mV, and the 40
+   samples read 29.8 to 59.1 mV, so all 40 stay within 60 mV
+   (``signoff sim -j 3 signoff/gyrstrip.toml mismatch --corner ff_hot``,
+   extracted core). The margin is thin, and the off-currents into C1 remain
+   the place to win it back.
 
 Fast path ringing while it conducts
    While the fast path carries leakage it closes a loop through the
