@@ -34,6 +34,26 @@ XRFP pbias psg vss rhigh w=0.5u l=147u $ 400k
 XCFP1 psg vdd cap_cmim w=93.75u l=30u $ 8.5 pF in two units that fit the cell height
 XCFP2 psg vdd cap_cmim w=93.75u l=30u
 
+* fast start of the gate filters
+* After power-up the switches short XRFN and XRFP, so nsg and psg follow
+* their references within a few microseconds rather than several 3 us time
+* constants. XMST charges the timer node from a copy of the load reference
+* and the switches open when it passes mid-rail, about 20 us after the bias
+* comes up at ss_cold. In any operating point release sits at vdd, so the
+* switches are off and add no noise.
+XMSN nsg release nbias vdd sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ PMOS, nbias is too high for an NMOS gate at 1.08 V
+XMSP psg release pbias vdd sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ psg starts at vdd through the MIM
+XMST timer pbias vdd vdd sg13_lv_pmos w=1u l=40u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u $ about 7 nA at ss_cold
+XCST timer vss cap_cmim w=15u l=15u $ 0.34 pF, linear near 0 V unlike a MOS gate
+
+* The switch gates hang on two inverters rather than on the timer node
+* itself, because with the weak timer node on the gates the fast_loop
+* operating point at ss_cold, 20 pF and 5 uA was not found.
+XMWN waiting timer vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, little crowbar current on the slow edge
+XMWP waiting timer vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ twice XMWN, threshold near mid-rail
+XMLN release waiting vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMWN
+XMLP release waiting vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as XMWP, drives the switch gates
+
 * feedback network
 XCF fb in cap_cmim w=14u l=14u $ 300 fF
 XMRF in rgate fb fb sg13_lv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ near 1.7 MOhm in triode

@@ -31,6 +31,16 @@ Preamplifier currents
    1.0 mW row (schematic, ``signoff sim signoff/gyrstrip.toml power --corner
    tt``).
 
+Fast start of the preamplifier gate filters
+   The architecture filters the sink and load gates of the preamplifier
+   near 50 kHz and leaves power-up open. With the filters alone the
+   preamplifier came up about 20 us after a 1 us supply ramp at ss_cold.
+   Two PMOS switches now short the filter resistors until a timer inside
+   the cell (a copy of the load reference into 0.34 pF, read by two
+   inverters) opens them, about 20 us after the bias comes up at ss_cold.
+   They are off in every operating point, so the noise is that of the
+   filters alone.
+
 Compensation current
    The compensation draws about 7.7 uA instead of 1 uA, most of it in the
    fast path's 4 uA tail and its two 1 uA followers, which are biased all the

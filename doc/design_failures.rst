@@ -172,7 +172,7 @@ Slow handover at ss_cold
    25 us at ss_cold. At 0.75 it settles in 18 us with the old preamplifier
    and in under 4 us with the present one.
 
-Slow start-up with 0.1 uA of leakage at ss_cold (open)
+Slow start-up with 0.1 uA of leakage at ss_cold
    After the supply ramp the preamplifier's bias settles through its 50 kHz
    gate filters, and for about 8 us ``pre`` sits at the top rail. The C1
    discharge fires and takes C1 to 0.1 V. When the preamplifier recovers,
@@ -196,11 +196,15 @@ Slow start-up with 0.1 uA of leakage at ss_cold (open)
    21.0 us and a check hit of 0.87 (``signoff sim signoff/gyrstrip.toml startup
    --corner ss_cold``, schematic).
 
+   The wait was the preamplifier's bias rather than the floor, and the fast
+   start of the gate filters (note "Preamplifier bias late after the supply
+   ramp at ss_cold") closes the case at 3.7 us on the extracted core.
+
 Booster off-current at ff_hot
    About 8 nA of booster leakage exceeded the slow pair's range at ff_hot.
    A gate-off dummy NMOS on C1 cancels it.
 
-Booster pumping C1 to the rail after a fast supply ramp (open at ss_cold and ff_hot)
+Booster pumping C1 to the rail after a fast supply ramp
    With a 1 us supply ramp and no leakage, ``pre`` starts low while the
    preamplifier's bias filters settle. The fast sink then pulls ``in`` down
    to about 0.03 V, and the start-up PMOS holds ``pre`` one threshold above
@@ -228,6 +232,104 @@ Booster pumping C1 to the rail after a fast supply ramp (open at ss_cold and ff_
    A preamplifier bias that settles faster after the ramp is the next
    candidate. Figures are from ``signoff sim signoff/gyrstrip.toml startup
    --corner CORNER`` on the schematic.
+
+   The fast start of the gate filters in the next note closes the case at
+   ss_cold (12.8 us with no leakage and 16.3 us with 5 uA on the extracted
+   core). ff_hot had already met the row in the CI run of commit 1655b67
+   (9.6 us).
+
+Preamplifier bias late after the supply ramp at ss_cold
+   The notes on the start-up with 0.1 uA and on the booster after a fast ramp
+   end on the same wait, so we looked at the inner nodes. The probe runs of
+   this note are the decks that ``signoff sim signoff/gyrstrip.toml startup
+   --corner ss_cold --schematic`` writes, rerun by ``ngspice -b`` in a
+   scratch folder with ``pre``, ``in``, C1, ``nsg``, ``psg``, ``nbias``,
+   ``pbias``, ``ipre_n`` and ``ipre_p`` saved, and settling is read by
+   ``tools/post.py startup`` (schematic).
+
+   With a 1 us ramp and no leakage the load gate is what waits. The MIM of the
+   load filter holds ``psg`` at vdd during the ramp, and it falls through
+   400 kOhm and 8.5 pF, so the load carries almost nothing for about 10 us.
+   ``pre`` floats near 0.7 V, the fast path holds ``in`` near 0.26 V, and
+   XMRF passes only tens of nanoamperes because its source sits 0.1 V below
+   VCON. When the load comes up ``pre`` goes to the top rail, ``nsg`` is
+   still 60 to 70 mV short, ``in`` climbs through XMSU at about 0.05 V/us
+   and the C1 discharge takes C1 to 0.02 V. The preamplifier leaves the rail
+   about 20 us after the ramp, and the floor then needs about 8 us to lift
+   C1 back to its rest level. The check hit 20 us after the ramp reads 0.55
+   of a settled hit and the case settles in 30.0 us. With a 10 us ramp the
+   same chain ends about 13 us after the ramp (check hit 0.85, 21.0 us).
+
+   Two probes separated the causes (1 and 10 us ramps, no leakage):
+
+   1. XRFN and XRFP ten times shorter: 13.9 and 10.3 us. This only confirms
+      the cause, since the filter corners would then sit near 500 kHz,
+      inside the shaping band.
+   2. XMSU four times wider: 28.1 and 20.0 us. ``in`` charges faster, but
+      the wait for the bias stays.
+
+   The fix shorts the two filter resistors during start-up. PMOS switches
+   XMSN and XMSP sit across XRFN and XRFP with their gates on a node
+   ``release``, which is low while a timer runs. The timer is a MIM (XCST)
+   on node ``timer``, which power-up leaves at ``vss``, charged by XMST
+   from a copy of the load reference. The switches are PMOS because an
+   NMOS gate cannot rise far enough above ``nsg`` (0.71 V) at 1.08 V. In
+   any operating point ``timer`` and ``release`` sit at vdd, so the
+   switches are off in every small-signal bench and the filters keep their
+   50 kHz corners. Three timers were tried:
+
+   1. XMST 2/10 um (about 50 nA) into 0.2 pF, on the switch gates
+      directly. The switches opened about 3 us after the bias came up. With
+      a 1 us ramp that was enough (15.0 us), but with a 10 us ramp they
+      opened during the ramp and the case still read 21.0 us (schematic
+      probes).
+   2. XMST 1/40 um (about 7 nA) into 0.5 pF, on the switch gates directly.
+      The node rose about 14 mV/us at ss_cold and the switches opened 12 to
+      20 us after the bias came up. The startup figures at ss_cold were
+      5.1, 4.2 and 12.9 us (10 us ramp with no leakage and with 0.1 uA, 1 us
+      ramp, extracted core). But ``signoff sim signoff/gyrstrip.toml
+      fast_loop --corner ss_cold`` (extracted core) lost its operating point
+      at 20 pF and 5 uA (gmin and source stepping failed), where the cell
+      without the switches converges. With a nodeset of the timer node to
+      vdd, or the node tied to vdd, the same deck converged at once, so the
+      weak node on the switch gates was what Newton could not resolve.
+   3. The same XMST into 0.34 pF, with the switch gates behind two
+      inverters of long devices, which switch when ``timer`` crosses
+      mid-rail (about 20 us after the bias comes up at ss_cold). This is
+      kept. ``fast_loop`` at ss_cold then reads 68.2 to 76.7 degrees, as the
+      core did before the change.
+
+   With the kept timer ``nsg`` and ``psg`` follow their references, which
+   settle within about 5 us, and only the C1 floor is left to wait for.
+   The table gives the startup figures at ss_cold.
+
+   ====================  ======================  ======================
+   ramp, leakage         before (CI, 1655b67)    kept (extracted core)
+   ====================  ======================  ======================
+   10 us, none           23.6 us                 11.2 us
+   10 us, 0.1 uA         21.0 us                 3.7 us
+   10 us, 5 uA           14.0 us                 13.1 us
+   1 us, none            30.8 us                 12.8 us
+   1 us, 5 uA            25.2 us                 16.3 us
+   100 us, none          met                     9.1 us
+   100 us, 5 uA          met                     5.5 us
+   ====================  ======================  ======================
+
+   The kept figures are from ``signoff sim signoff/gyrstrip.toml startup
+   --corner ss_cold``, with both core cells extracted from the drawn
+   layout. The check hit 20 us after the ramp reads 0.95 to 1.02 of a
+   settled hit in every case. With no leakage and a 10 us ramp the figure
+   is set by ``out`` leaving its 10 mV band while the floor lifts C1 (the
+   second timer read 5.1 us there and the schematic probe of the kept one
+   10.6 us). With the second timer the 5 uA cases lost their settled
+   reference hit on the extracted core (it read about 1/1000 of a hit, as
+   it does for the cell without the switches, see the pending row
+   ``core_extracted_rows``). With the kept timer that reference is found.
+
+   The switches and XMST are drawn in a vdd well above the replica chain,
+   where the cell had room. The inverters sit at the right end above XCST,
+   whose bottom plate lies on the ``vss`` track. The cell grows from 858 to
+   880 um.
 
 Slow pair range used up at ff_hot (open)
    At ff_hot and 5 uA the off-currents around C1 (booster, dummy,
