@@ -331,6 +331,17 @@ Preamplifier bias late after the supply ramp at ss_cold
    whose bottom plate lies on the ``vss`` track. The cell grows from 858 to
    880 um.
 
+   The small-signal rows do not move, since the switches are off in the
+   operating point. With both core cells extracted (``signoff sim
+   signoff/gyrstrip.toml BENCH --corner CORNER``) the ENC at 10 pF is
+   897.4 e at tt and 1019.2 e at ff_hot, against 897 and 1018 e in the
+   CI run. At ss_cold the preamplifier margin is 65.3 to 91.9 degrees, the
+   compensation margin 75.0 to 89.2 degrees, the fast-path margin 68.2 to
+   76.7 degrees, and the 0 to 5 uA step shifts the baseline by 0.05 and
+   0.04 mV and settles in 10.9 and 17.3 us at 5 and 20 pF. ``signoff run
+   signoff/gyr_core.toml`` passes DRC, LVS, the planted fault and its rows
+   (open-loop gain 69.7 dB, largest sink 17.4 uA at ss_cold).
+
 Slow pair range used up at ff_hot (open)
    At ff_hot and 5 uA the off-currents around C1 (booster, dummy,
    discharge) nearly match the 10 nA tail, so ``pre`` rests 58 mV below
