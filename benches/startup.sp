@@ -18,17 +18,16 @@ Iq_reference 0 qnode PULSE(0 {reference_on*qmip/10n} 40u 1n 1n 9n 1)
 Iq_early 0 qnode PULSE(0 {(1-reference_on)*qmip/10n} {ramp + 20u} 1n 1n 9n 1)
 Iq_late 0 qnode PULSE(0 {(1-reference_on)*qmip/10n} {ramp + 60u} 1n 1n 9n 1)
 .csparam tstop={ramp + 62u}
-* 2 ns steps at most, coarser only for ramps beyond 10 us: a 100 us ramp
-* takes 20 ns steps, which read the check hits (tt, 5 uA, extracted core)
-* 1.2 % above the 2 ns figures, well inside the 10 % that a settled hit
-* allows, in a ninth of the time.
-.csparam tmax={max(2n, ramp/5000)}
+* Both runs take steps of 20 ns at most. Against 2 ns steps this read the
+* check hits of a 100 us ramp (tt, 5 uA, extracted core) 1.2 % high, which
+* the reference taken with the same steps cancels.
+.csparam tmax=20n
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vq)
-tran 1n 42u 0 2n
+tran 1n 42u 0 $&tmax
 wrdata startup_settled.dat v(out) i(vq)
 
 * the ramp run starts with every node at 0 V (uic), as the chip does
