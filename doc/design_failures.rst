@@ -342,6 +342,21 @@ Preamplifier bias late after the supply ramp at ss_cold
    signoff/gyr_core.toml`` passes DRC, LVS, the planted fault and its rows
    (open-loop gain 69.7 dB, largest sink 17.4 uA at ss_cold).
 
+Fake pulse when the filter start ends
+   With the kept timer, ``release`` rose from 0 to vdd in about 20 ns when
+   the timer crossed mid-rail. Through the gate capacitance of the two
+   switches the edge kicked ``nbias`` by 2 mV, ``pre`` stepped by about
+   -3 mV and ``out`` showed a pulse of +13 mV, about a quarter of a MIP,
+   some 24 us after a 1 us ramp at tt and ff_hot. That pulse set the
+   startup figure to 24.4 us at tt and 23.7 us at ff_hot after a 1 us ramp
+   and to 19.8 and 19.0 us after a 10 us ramp (``signoff sim
+   signoff/gyrstrip.toml startup``, extracted core), and the review of the
+   change found it too. The second inverter now pulls up through a
+   0.3/10 um PMOS into 0.6 pF (XCRL), so the switches open slowly. On the
+   schematic the tt case after a 1 us ramp then settles in 8.9 us
+   (``signoff sim signoff/gyrstrip.toml startup --corner tt --at ramp=1u
+   --at ileak=0 --schematic``). The cell grows to 904 um.
+
 Slow pair range used up at ff_hot
    At ff_hot and 5 uA the off-currents around C1 (booster, dummy,
    discharge) nearly match the 10 nA tail, so ``pre`` rests 58 mV below
