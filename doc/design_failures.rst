@@ -566,7 +566,7 @@ Baseline bench finds one hit with the node shunt
    The hit finder still takes a fixed floor, so a shunt of 1 TOhm or less
    must not come back.
 
-Late handover at ss_cold after the lagged fast sink (open)
+Late handover at ss_cold after the lagged fast sink
    With the lagged fast sink the start-up at ss_cold with no leakage reads
    23.7 us, and the hit 20 us after the 10 us ramp reads 0.83 of a settled
    hit. A run of the same deck with the internal nodes saved shows where the
@@ -618,7 +618,13 @@ Late handover at ss_cold after the lagged fast sink (open)
    the stronger floor source on top, whose off-current at ff_hot must then
    be checked against the slow pair's range.
 
-Wrong operating point at 5 uA on the extracted compensation (open)
+   The fast start of the preamplifier's gate filters (note "Preamplifier
+   bias late after the supply ramp at ss_cold") closed the case without the
+   stronger floor source. With no leakage and a 10 us ramp ss_cold now
+   settles in 11.2 us, and in 12.8 us after a 1 us ramp (``signoff sim
+   signoff/gyrstrip.toml startup``, extracted core, slow release edge).
+
+Wrong operating point at 5 uA on the extracted compensation
    With both core cells extracted, every startup case with 5 uA read a
    settled reference hit of about -1/1000 of a real hit (settling printed as
    61 us), and the linearity run at ss_cold with 5 uA read 23 %, in a CI run
@@ -638,9 +644,13 @@ Wrong operating point at 5 uA on the extracted compensation (open)
    mismatch bench, whose offset run also starts at 5 uA from an operating
    point, passed only 11 of 40 samples at ss_cold, with offsets of 60 to
    87 mV in the other 29 and every gain in its window, and signoff noted an
-   operating point found only by the transient fallback. The fix, not yet
-   made, is to reach 5 uA by a transient in the startup reference, the
-   linearity run and the mismatch offset run, as the baseline bench does.
+   operating point found only by the transient fallback. The startup
+   reference, the linearity run and the mismatch offset run now reach 5 uA
+   by a leakage step, as the baseline bench does. The reading of the
+   -1/1000 reference hits above was wrong, since those came from the hit
+   finder (note "Railed reference hits with the extracted compensation"
+   under Benches), while the false operating point is real and shows in the
+   mismatch offset.
 
 Shaper and buffer
 -----------------
