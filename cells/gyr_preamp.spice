@@ -55,7 +55,7 @@ XMWN waiting timer vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=
 XMWP waiting timer vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ twice XMWN, threshold near mid-rail
 XMLN release waiting vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMWN
 XMLP release waiting vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, for a slow release edge
-XCRL release vss cap_cmim w=20u l=20u $ 0.6 pF, spreads the switch turn-off over microseconds
+XCRL release vss cap_cmim w=20u l=20u $ 0.6 pF, release rises in about 1 us
 
 * feedback network
 XCF fb in cap_cmim w=14u l=14u $ 300 fF

@@ -352,10 +352,12 @@ Fake pulse when the filter start ends
    and to 19.8 and 19.0 us after a 10 us ramp (``signoff sim
    signoff/gyrstrip.toml startup``, extracted core), and the review of the
    change found it too. The second inverter now pulls up through a
-   0.3/10 um PMOS into 0.6 pF (XCRL), so the switches open slowly. On the
-   schematic the tt case after a 1 us ramp then settles in 8.9 us
-   (``signoff sim signoff/gyrstrip.toml startup --corner tt --at ramp=1u
-   --at ileak=0 --schematic``). The cell grows to 904 um.
+   0.3/10 um PMOS into 0.6 pF (XCRL), so the switches open slowly.
+   ``release`` now rises in about 1 us (10 to 90 %), ``nbias`` moves by
+   0.4 mV and ``out`` by less than 0.9 mV (tt, 1 us ramp, no leakage,
+   extracted core, the startup deck rerun with these nodes saved), and
+   the case settles in 9.4 us (``signoff sim signoff/gyrstrip.toml startup
+   --corner tt``, extracted core). The cell grows to 904 um.
 
 Slow pair range used up at ff_hot
    At ff_hot and 5 uA the off-currents around C1 (booster, dummy,

@@ -17,9 +17,9 @@ gyrstrip is one DC-coupled readout channel for silicon microstrip sensors, in IH
 
 ## Results
 
-The table is written by `python3 tools/results_table.py build/signoff/gyrstrip README.md` from the report of the `signoff run signoff/gyrstrip.toml` named below. Every row simulates the channel with `gyr_preamp` extracted from its layout by Magic (capacitance only) and the other blocks from their schematics with junction areas (the shaper, buffer and bias bank also with estimated wire loads). The drawn `gyr_comp` is still simulated from its schematic, which has lost its estimated wire loads to LVS, because its extracted netlist does not yet give a correct operating point at 5 uA (pending row `core_extracted_rows`). The netlist column gives signoff's own name for the netlist of each row, which is "schematic" here, and the run's notes list the blocks simulated with no layout extracted (`gyr_shaper`, `gyr_buffer`, `gyr_bias` and `gyr_comp`). Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0, 0.1, 1 and 5 uA, ramps of 1, 10 and 100 us, as the row names them). Stretch rows gate nothing.
+The table is written by `python3 tools/results_table.py build/signoff/gyrstrip README.md` from the report of the `signoff run signoff/gyrstrip.toml` named below. Every row simulates the channel with both cells of the core, `gyr_preamp` and `gyr_comp`, extracted from their layouts by Magic (capacitance only), and the shaper, buffer and bias bank from their schematics with junction areas and estimated wire loads. The netlist column gives signoff's own name for the netlist of each row, which is "schematic" here because three blocks have no layout, and the run's notes list them. Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0, 0.1, 1 and 5 uA, ramps of 1, 10 and 100 us, as the row names them). Stretch rows gate nothing.
 
-The run is the `bash .ci/run` of commit `1655b67` on a clean clone with an empty HOME (8 cores, 38 minutes, over the 30-minute aim because each startup run with a 100 us ramp takes several minutes). `signoff/gyr_core.toml` gave SIGNOFF PASS and `signoff/gyrstrip.toml` SIGNOFF FAIL, because `mismatch_yield` failed at ss_cold and was not yet in `signoff/pending`; it is listed there now, with the reason below, so that every failed row of this run is pending.
+RUNLINE
 
 <!-- results begin -->
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
