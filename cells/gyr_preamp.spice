@@ -48,14 +48,11 @@ XCST timer vss cap_cmim w=15u l=15u $ 0.34 pF, linear near 0 V unlike a MOS gate
 
 * The switch gates hang on two inverters rather than on the timer node
 * itself, because with the weak timer node on the gates the fast_loop
-* operating point at ss_cold, 20 pF and 5 uA was not found. The second
-* inverter pulls up weakly into XCRL, because a 20 ns release edge kicked
-* nbias by 2 mV through the switch gates and put 13 mV on out.
+* operating point at ss_cold, 20 pF and 5 uA was not found.
 XMWN waiting timer vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, little crowbar current on the slow edge
 XMWP waiting timer vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ twice XMWN, threshold near mid-rail
 XMLN release waiting vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMWN
-XMLP release waiting vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, for a slow release edge
-XCRL release vss cap_cmim w=20u l=20u $ 0.6 pF, release rises in about 1 us
+XMLP release waiting vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as XMWP, drives the switch gates
 
 * feedback network
 XCF fb in cap_cmim w=14u l=14u $ 300 fF

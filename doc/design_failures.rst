@@ -342,22 +342,30 @@ Preamplifier bias late after the supply ramp at ss_cold
    signoff/gyr_core.toml`` passes DRC, LVS, the planted fault and its rows
    (open-loop gain 69.7 dB, largest sink 17.4 uA at ss_cold).
 
-Fake pulse when the filter start ends
-   With the kept timer, ``release`` rose from 0 to vdd in about 20 ns when
-   the timer crossed mid-rail. Through the gate capacitance of the two
-   switches the edge kicked ``nbias`` by 2 mV, ``pre`` stepped by about
-   -3 mV and ``out`` showed a pulse of +13 mV, about a quarter of a MIP,
-   some 24 us after a 1 us ramp at tt and ff_hot. That pulse set the
-   startup figure to 24.4 us at tt and 23.7 us at ff_hot after a 1 us ramp
-   and to 19.8 and 19.0 us after a 10 us ramp (``signoff sim
-   signoff/gyrstrip.toml startup``, extracted core), and the review of the
-   change found it too. The second inverter now pulls up through a
-   0.3/10 um PMOS into 0.6 pF (XCRL), so the switches open slowly.
-   ``release`` now rises in about 1 us (10 to 90 %), ``nbias`` moves by
-   0.4 mV and ``out`` by less than 0.9 mV (tt, 1 us ramp, no leakage,
-   extracted core, the startup deck rerun with these nodes saved), and
-   the case settles in 9.4 us (``signoff sim signoff/gyrstrip.toml startup
-   --corner tt``, extracted core). The cell grows to 904 um.
+Fake pulse when the filter start ends (open)
+   With the kept timer, ``release`` rises from 0 to vdd in about 20 ns when
+   the timer crosses mid-rail. Through the gate capacitance of the two
+   switches the edge kicks ``nbias`` by 2 mV, ``pre`` steps by about -3 mV
+   and ``out`` shows a pulse of +13 mV, about a quarter of a MIP, some
+   24 us after a 1 us ramp at tt and ff_hot. That pulse sets the startup
+   figure to 24.4 us at tt and 23.7 us at ff_hot after a 1 us ramp, and to
+   19.8 and 19.0 us after a 10 us ramp (``signoff sim signoff/gyrstrip.toml
+   startup``, extracted core). The review of the change found it too.
+
+   One attempt slowed the edge. The second inverter pulled up through a
+   0.3/10 um PMOS into 0.6 pF (XCRL), so ``release`` rose in about 1 us,
+   ``nbias`` moved by 0.4 mV and ``out`` by less than 0.9 mV, and every
+   startup case settled within 16.3 us at every corner (9.4 us at tt after
+   a 1 us ramp, extracted core). But in the CI run of commit ``42396a8`` the
+   loop bench lost its operating point at ss_cold with no leakage, at 5 and
+   20 pF (gmin stepping, source stepping and the transient operating point
+   all failed at the fine search for the C1 rest level, and a fresh
+   operating point at that level failed as well, in reruns of the deck).
+   A nodeset on the timer nodes, a coarser last search step and a 1 pA
+   floor under the leakage's noise diode did not help, so the slow edge
+   was taken out again and the case stays open in the pending list. A
+   slower edge that keeps the strong inverter in the operating point (a
+   series resistor before XCRL, say) is the next candidate.
 
 Slow pair range used up at ff_hot
    At ff_hot and 5 uA the off-currents around C1 (booster, dummy,

@@ -6,7 +6,7 @@ import sys
 from wiring import Drawing, mos, resistor, tap
 
 # The cell is 55 um high, the channel pitch, with vss at y = 0 and vdd at the top.
-WIDTH = 904.0
+WIDTH = 880.0
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 draw = Drawing("gyr_preamp")
@@ -135,9 +135,9 @@ tap(draw, "ptap1", 858.5, y5 - 2.5, 12.0, "vss", 859.0)
 mos(draw, "nmos", 861.0, y5, 0.3, 1, 1, d="waiting", g="timer", s="vss")
 mos(draw, "nmos", 866.0, y5, 0.3, 1, 1, d="release", g="waiting", s="vss")
 mos(draw, "pmos", 861.0, y5 + 7.0, 0.6, 1, 1, d="waiting", g="timer", s="vdd")
-mos(draw, "pmos", 866.0, y5 + 7.0, 0.3, 10, 1, d="release", g="waiting", s="vdd")
+mos(draw, "pmos", 866.0, y5 + 7.0, 0.6, 1, 1, d="release", g="waiting", s="vdd")
 tap(draw, "ntap1", 858.5, y5 + 11.5, 12.0, "vdd", 859.0)
-draw.rect("NWell", 858.0, y5 + 5.0, 879.0, y5 + 13.0)
+draw.rect("NWell", 858.0, y5 + 5.0, 871.0, y5 + 13.0)
 
 # timer capacitor under them, bottom plate on the vss track
 draw.place("cmim", {"w": "15u", "l": "15u"}, 860.5, 0.6)
@@ -147,15 +147,6 @@ draw.via(872.0, 42.6, "Metal4", "TopMetal1", columns=2)
 draw.track_x["timer"].append(872.0)
 draw.label("TopMetal1", 868.0, 8.0, "timer")
 draw.label("Metal5", 863.5, 1.0, "vss")
-
-# release capacitor at the right edge, bottom plate on the vss track
-draw.place("cmim", {"w": "20u", "l": "20u"}, 881.0, 0.6)
-draw.via(889.0, 1.0, "Metal4", "Metal5", columns=4)
-draw.rect("TopMetal1", 893.0, 19.0, 897.0, 43.9)
-draw.via(895.0, 43.4, "Metal4", "TopMetal1", columns=2)
-draw.track_x["release"].append(895.0)
-draw.label("TopMetal1", 889.0, 10.0, "release")
-draw.label("Metal5", 884.5, 1.0, "vss")
 
 # Cf, bottom plate on in over the in track, top plate out to the fb track
 draw.place("cmim", {"w": "14u", "l": "14u"}, 786.0, 36.5)

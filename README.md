@@ -66,11 +66,11 @@ The two cells of the core are drawn by `layout/gyr_preamp.py` and `layout/gyr_co
 
 | cell | width | height | area |
 |---|---|---|---|
-| `gyr_preamp` | 904 um | 55 um | 49,720 um2 |
+| `gyr_preamp` | 880 um | 55 um | 48,400 um2 |
 | `gyr_comp` | 580 um | 55 um | 31,900 um2 |
-| core (both cells side by side) | 1484 um | 55 um | 81,620 um2 |
+| core (both cells side by side) | 1460 um | 55 um | 80,300 um2 |
 
-In the preamplifier `in` enters on the left edge, and `pre`, `pf`, `fb`, `vcon` and the two bias pins leave on the right edge. From left to right the cell holds the cascode and sink gate bypass, the `vdd_pre` decoupling, the input device in its own ntap and ptap rings, the fold-sink degeneration with the reference and follower resistors beside it, the sink reference diode next to the sinks and the cascode (with the bias resistors and gate filters above them), the PMOS load with its reference diode under the two 4.2 pF units of the load gate filter, and the feedback network, where the replica XMRR sits beside XMRF under Cf. The start-up switches of the gate filters and their timer device share a vdd well above the replica, and the timer's two inverters sit at the right end above the 0.34 pF timer capacitor XCST, followed by the 0.6 pF capacitor XCRL that slows the release edge.
+In the preamplifier `in` enters on the left edge, and `pre`, `pf`, `fb`, `vcon` and the two bias pins leave on the right edge. From left to right the cell holds the cascode and sink gate bypass, the `vdd_pre` decoupling, the input device in its own ntap and ptap rings, the fold-sink degeneration with the reference and follower resistors beside it, the sink reference diode next to the sinks and the cascode (with the bias resistors and gate filters above them), the PMOS load with its reference diode under the two 4.2 pF units of the load gate filter, and the feedback network, where the replica XMRR sits beside XMRF under Cf. The start-up switches of the gate filters and their timer device share a vdd well above the replica, and the timer's two inverters close the cell at the right end above the 0.34 pF timer capacitor XCST.
 
 In the compensation `isink` leaves on the left edge, towards the input, and `pre`, `vcon` and `icomp` enter on the right edge. The devices stand in one row along the bottom with the poly resistors above them, and the three C1 units (98 by 45 um each) cover the left half of the cell with their bottom plates on `vss`. From left to right the row holds:
 
