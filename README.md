@@ -19,43 +19,43 @@ gyrstrip is one DC-coupled readout channel for silicon microstrip sensors, in IH
 
 The table is written by `python3 tools/results_table.py build/signoff/gyrstrip README.md` from the report of the `signoff run signoff/gyrstrip.toml` named below. Every row simulates the channel with both cells of the core, `gyr_preamp` and `gyr_comp`, extracted from their layouts by Magic (capacitance only), and the shaper, buffer and bias bank from their schematics with junction areas and estimated wire loads. The netlist column gives signoff's own name for the netlist of each row, which is "schematic" here because three blocks have no layout, and the run's notes list them. Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0, 0.1, 1 and 5 uA, ramps of 1, 10 and 100 us, as the row names them). Stretch rows gate nothing.
 
-RUNLINE
+The run is the `bash .ci/run` of commit `5ceb234` on a clean clone with an empty HOME (8 cores, 23 minutes). `signoff/gyr_core.toml` gave SIGNOFF PASS and `signoff/gyrstrip.toml` SIGNOFF OPEN, since every row that failed is listed in `signoff/pending`.
 
 <!-- results begin -->
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| enc_10pf | ≤ 1200 e rms | 897 | 794 | 1018 | schematic | pass |
-| enc_10pf_1ua | ≤ 1800 e rms | 1118 | 1036 | 1225 | schematic | pass |
-| enc_10pf_stretch (stretch) | ≤ 900 e rms | 897 | 794 | 1018 | schematic | stretch, gates nothing |
-| charge_gain | ≥ 35 and ≤ 70 mV/MIP | 46.3 to 58.4 | 41.8 to 53.2 | 41.1 to 55.2 | schematic | pass |
-| peaking_time | ≥ 38 and ≤ 65 ns | 44.8 to 62.1 | 43.5 to 58.9 | 45.2 to 61.8 | schematic | pass |
-| linearity | ≤ 2 % | 0.271 | 0.201 | 0.526 | schematic | pass |
-| linearity_4mip (stretch) | ≤ 2 % | 0.637 | 0.43 | 1.27 | schematic | stretch, gates nothing |
-| baseline_shift | ≤ 10 mV | 0.069 to 0.0743 | 0.0429 to 0.0476 | 0.0481 to 0.051 | schematic | pass |
-| baseline_settle | ≤ 20 us | 5.36 to 9.12 | 10.1 to 16.6 | 2.36 to 2.52 | schematic | pass |
-| startup_settle | ≤ 20 us | 2.27 to 12.2 | 14 to 23.6 | 1.58 to 3.72 | schematic | fail |
-| startup_settle_ramps | ≤ 20 us | 2.13 to 18.3 | 5.49 to 30.8 | 1.14 to 9.6 | schematic | fail |
-| startup_settle_low_leakage | ≤ 20 us | 6.25 | 21 | 5.4 | schematic | fail |
-| preamp_phase_margin | ≥ 55 deg | 64.8 to 84.1 | 64.1 to 91.8 | 63.6 to 87.2 | schematic | pass |
-| comp_phase_margin | ≥ 60 deg | 81.6 to 90.1 | 78.5 to 89.6 | 85.2 to 100 | schematic | pass |
-| fast_path_phase_margin | ≥ 60 deg | 69.2 to 76.8 | 68.3 to 76.3 | 64.1 to 74.5 | schematic | pass |
+| enc_10pf | ≤ 1200 e rms | 897 | 794 | 1019 | schematic | pass |
+| enc_10pf_1ua | ≤ 1800 e rms | 1119 | 1037 | 1227 | schematic | pass |
+| enc_10pf_stretch (stretch) | ≤ 900 e rms | 897 | 794 | 1019 | schematic | stretch, gates nothing |
+| charge_gain | ≥ 35 and ≤ 70 mV/MIP | 45.8 to 58.3 | 41.5 to 53.2 | 40.6 to 55 | schematic | pass |
+| peaking_time | ≥ 38 and ≤ 65 ns | 45.5 to 62.7 | 44 to 59.6 | 45.8 to 62.4 | schematic | pass |
+| linearity | ≤ 2 % | 0.268 | 0.202 | 0.521 | schematic | pass |
+| linearity_4mip (stretch) | ≤ 2 % | 0.628 | 0.429 | 1.25 | schematic | stretch, gates nothing |
+| baseline_shift | ≤ 10 mV | 0.0564 to 0.0605 | 0.0371 to 0.046 | 0.0421 to 0.0447 | schematic | pass |
+| baseline_settle | ≤ 20 us | 5.74 to 9.78 | 10.9 to 17.3 | 2.38 to 2.53 | schematic | pass |
+| startup_settle | ≤ 20 us | 19.7 to 19.8 | 11.2 to 13.1 | 19 | schematic | pass |
+| startup_settle_ramps | ≤ 20 us | 1.64 to 24.4 | 5.52 to 16.3 | 1.13 to 23.7 | schematic | fail |
+| startup_settle_low_leakage | ≤ 20 us | 19.8 | 3.72 | 19 | schematic | pass |
+| preamp_phase_margin | ≥ 55 deg | 65.8 to 84.3 | 65.3 to 91.9 | 64.8 to 87.5 | schematic | pass |
+| comp_phase_margin | ≥ 60 deg | 77.6 to 89.7 | 75 to 89.2 | 81.7 to 100 | schematic | pass |
+| fast_path_phase_margin | ≥ 60 deg | 69.7 to 77.5 | 68.2 to 76.7 | 64.4 to 75.1 | schematic | pass |
 | shaper_phase_margin | ≥ 60 deg | 78.7 | 85.7 | 73.5 | schematic | pass |
-| mismatch_yield | ≥ 0.95 | n/a | n/a | n/a | schematic | fail |
+| mismatch_yield | ≥ 0.95 | n/a | n/a | n/a | schematic | pass |
 | power | ≤ 1 mW | 0.642 | n/a | n/a | schematic | pass |
-| channel_function_tt | ≥ 35 and ≤ 70 mV | 55.6 | n/a | n/a | schematic | pass |
-| channel_function | ≥ 35 and ≤ 70 mV | 55.6 | 50.2 | 52.7 | schematic | pass |
+| channel_function_tt | ≥ 35 and ≤ 70 mV | 55 | n/a | n/a | schematic | pass |
+| channel_function | ≥ 35 and ≤ 70 mV | 55 | 48.4 | 52.4 | schematic | pass |
 | model_agreement | ≤ 3 % | not measured | not measured | not measured | none | fail |
 <!-- results end -->
 
-The mismatch row is the share of 40 fixed-seed samples at ss_cold that hold the gain at 5 and 20 pF and keep `pre` within 60 mV of VCON at 5 uA. It read 0.275 (11 of 40), with every sample's gain in its window and 29 offsets between 60 and 87 mV, and signoff noted that the bench's operating point converged only by ngspice's transient fallback. The same bench passed 40 of 40 with the schematic preamplifier (offsets 1 to 18 mV), so the 5 uA operating point is suspect, as in the pending row `core_extracted_rows`. Power is read at the channel's own pins. The phase margins are the lower of two runs, with the 127 other channels on the shared rail moving with this one and held still. The open rows are listed with their reasons in `signoff/pending`, and `doc/design_review.rst` gives the review findings with the runs that cover them.
+The mismatch row is the share of 40 fixed-seed samples at ss_cold that hold the gain at 5 and 20 pF and keep `pre` within 60 mV of VCON at 5 uA, which the bench reaches by a leakage step from no leakage. All 40 samples passed, with offsets of 2.2 to 17.9 mV and gains of 40.9 to 53.7 mV/MIP. Power is read at the channel's own pins. The phase margins are the lower of two runs, with the 127 other channels on the shared rail moving with this one and held still. The open rows are listed with their reasons in `signoff/pending`, and `doc/design_review.rst` gives the review findings with the runs that cover them.
 
-The drawn core has its own configuration, `signoff/gyr_core.toml`, with DRC, LVS, extraction, one row on each cell alone and the planted layout fault. Its figures below come from the same CI run (commit `1655b67`, SIGNOFF PASS) and from the extracted layouts:
+The drawn core has its own configuration, `signoff/gyr_core.toml`, with DRC, LVS, extraction, one row on each cell alone and the planted layout fault. Its figures below come from the same CI run (commit `5ceb234`, SIGNOFF PASS) and from the extracted layouts:
 
 | check or row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | DRC, kit deck | 0 errors on both cells | | | 0 |
-| LVS | match (29 devices and 10 ports in `gyr_preamp`, 57 devices and 6 ports in `gyr_comp`) | | | match |
-| extracted wiring | 3256 fF in `gyr_preamp`, 1251 fF in `gyr_comp` | | | |
+| LVS | match (37 devices and 10 ports in `gyr_preamp`, 57 devices and 6 ports in `gyr_comp`) | | | match |
+| extracted wiring | 3511 fF in `gyr_preamp`, 1251 fF in `gyr_comp` | | | |
 | preamp_open_loop_gain, 100 Hz (extracted) | 70.8 dB | 69.7 dB | 70.1 dB | ≥ 66 dB |
 | comp_max_sink (extracted) | 22.9 uA | 17.4 uA | 27.5 uA | ≥ 5 uA |
 | planted layout fault (replica source on `fb`) | caught by LVS | | | caught |
