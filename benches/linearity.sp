@@ -17,9 +17,7 @@ Iq250 0 qnode PULSE(0 {2.5*qmip/10n} {first_hit + 15u} 1n 1n 9n 1)
 Iq300 0 qnode PULSE(0 {3*qmip/10n} {first_hit + 18u} 1n 1n 9n 1)
 Iq400 0 qnode PULSE(0 {4*qmip/10n} {first_hit + 21u} 1n 1n 9n 1)
 
-* The 5 uA run steps its leakage in at 0.5 us from the operating point at no
-* leakage, since the operating point at 5 uA can land in a state that the
-* channel leaves only after tens of microseconds. The hits start once the
+* The 5 uA run steps its leakage in at 0.5 us, and its hits start once the
 * step has settled.
 .control
 set wr_singlescale

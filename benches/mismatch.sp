@@ -20,9 +20,7 @@ save v(out) i(vq)
 tran 0.1n 1u 0 0.5n
 wrdata mismatch_20p.dat v(out) i(vq)
 
-* The 5 uA state is reached by a leakage step at 0.5 us from the state at
-* no leakage, since the operating point at 5 uA can land in a state that
-* the channel leaves only after tens of microseconds.
+* offset at 5 uA, leakage stepped in at 0.5 us
 alterparam leak_step=5u
 alterparam leak_step_time=0.5u
 reset

@@ -7,9 +7,7 @@ gyrstrip startup: settling after a supply ramp
 
 xchannel in out vcon ibias sha0 sha1 sha2 vdd_pre vdd vss gyr_channel
 
-* The settled reference reaches its leakage by a step at 0.5 us from the
-* operating point at no leakage, because the operating point at 5 uA can
-* land in a state that the channel leaves only after tens of microseconds.
+* settled reference, leakage stepped in at 0.5 us
 .param reference_on=1
 .param leak_dc={(1-reference_on)*ileak} leak_step={reference_on*ileak} leak_step_time=0.5u
 

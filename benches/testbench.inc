@@ -4,6 +4,9 @@
 * supply ramp. Only a .noise run sets leak_noise to 1. The charge sources of
 * a deck drive node qnode, and i(vq) records the injected current.
 .param vboard_start={vdd} ramp_time=10u
+* A deck that needs 5 uA reaches it by leak_step from the state at no
+* leakage. The operating point at 5 uA can land in a state that is no
+* equilibrium, which the channel leaves only after tens of microseconds.
 .param leak_dc=0 leak_step=0 leak_step_time=1 leak_noise=0
 .param qmip=3.8452e-15
 
