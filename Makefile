@@ -6,7 +6,7 @@ BENCH ?= channel
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: sim bench test pytest signoff pending lock rail-check crossings crossing-runs clean gds plot
+.PHONY: sim bench test pytest signoff pending lock rail-check crossings crossing-runs clean gds plot model
 
 # the whole channel at tt, with its figures
 sim:
@@ -32,7 +32,14 @@ build/gds/%.gds: layout/%.py layout/wiring.py
 plot: gds
 	$(PYTHON_EXE) layout/plot.py
 
-signoff: gds
+# behavioural model, compiled for ngspice
+model: build/model/gyrstrip.osdi
+
+build/model/gyrstrip.osdi: model/gyrstrip.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+signoff: gds model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

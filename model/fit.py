@@ -1,0 +1,531 @@
+"""Parameter fit of the gyrstrip model, and its agreement with the transistors.
+
+Run by signoff as the command bench `model`, once per corner. The blocks are
+simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the model is given
+their parameters, and the model and the transistor channel then see the
+channel bench's stimulus (1 MIP on 5 uA at 10 pF, the hit 30 us after the
+start). The fitted model card is left in $SIGNOFF_DIR/model_card.spice for
+the records.
+"""
+
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+from measure import MeasureError, read_complex_table, read_table  # noqa: E402
+from post import single_hit, transient  # noqa: E402
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+OSDI = os.path.join(ROOT, "build", "model", "gyrstrip.osdi")
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+
+CDET = 10e-12
+ILEAK = 5e-6
+LOAD_CAPACITANCE = 1e-12
+
+# Preamplifier loaded by the shaper and the buffer, biased by the bank. A
+# servo with a 30-year time constant sinks the Rf current at in, so that the
+# compensation takes no part above a few hertz.
+CORE_DECK = """gyrstrip model fit, preamplifier and shaper
+{header}
+{netlist}
+.include {root}/benches/sensor.inc
+
+Vvdd vdd 0 {{vdd}}
+Vvddp vdd_pre 0 {{vdd}}
+Vvcon vcon_src 0 {{vdd-0.25}}
+Rvcon vcon_src vcon 10k
+Cvcon vcon 0 100p
+Iref 0 ibias 10u
+Rsha0 0 sha0 1k
+Rsha1 vdd sha1 1k
+Rsha2 0 sha2 1k
+
+xpre in fb pre pf vcon vdd_pre vdd 0 ipre_n ipre_p gyr_preamp
+xshaper pf sh vdd 0 ish gyr_shaper
+xbuffer sh out vdd 0 ibuf gyr_buffer
+xbias ibias sha0 sha1 sha2 ipre_n ipre_p icomp ish ibuf vdd 0 gyr_bias
+Vcomp_bias icomp 0 0
+xsensor in far 0 strip_sensor cdet={cdet}
+Iin 0 far DC 0 AC 0
+
+Eservo servo_in 0 vcon pre 1
+Rservo servo_in servo 1G
+Cservo servo 0 1
+Gservo in 0 servo 0 100u
+
+* the amplifier also rests in a latched state with fold at the rail
+.nodeset v(in)={{vdd-0.42}} v(xpre.fold)=0.4
+
+Vbreak pre fb DC 0 AC 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print v(in) v(pre) v(pf) v(vcon) v(sh) v(out) > core_op.txt
+ac dec 20 10 1g
+wrdata core_open.dat v(pre) v(in)
+alter vbreak acmag=0
+alter iin acmag=1
+ac dec 20 10 1g
+wrdata core_closed.dat v(pre) v(pf) v(sh) v(out)
+noise v(pre) iin dec 20 1k 100meg
+setplot previous
+wrdata core_noise.dat onoise_spectrum
+.endc
+.end
+"""
+
+# Compensation alone, with C1 and the pins held by sources
+COMP_DECK = """gyrstrip model fit, compensation
+{header}
+{netlist}
+
+Vvdd vdd 0 {{vdd}}
+Vvcon vcon 0 {vcon}
+Iicomp vdd icomp 1u
+Vpre pre 0 DC {vcon} PWL(0 {vcon} 1u {vcon} 1.01u {step_low})
+Visink isink 0 {vin}
+Vc1 xcomp.c1 0 DC 0.4 AC 1
+
+xcomp pre vcon isink vdd 0 icomp gyr_comp
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vpre {pair_low} {pair_high} 1m
+wrdata comp_pair.dat i(vc1) i(visink)
+ac lin 1 10k 10k
+let c1_farad = real(abs(imag(i(vc1))) / (2 * pi * 10k))
+print c1_farad > comp_c1.txt
+alter vpre dc={vcon}
+dc vc1 0 1.1 2m
+wrdata comp_sink.dat i(visink) i(vc1)
+alter vc1 dc=0
+dc vpre {vcon} {fast_low} -2m
+wrdata comp_fast.dat i(visink) i(vc1)
+alter vc1 dc={boost_c1}
+dc vpre {vcon} {fast_low} -2m
+wrdata comp_boost.dat i(visink) i(vc1)
+alter vc1 dc=0
+tran 10n 31u
+wrdata comp_lag.dat i(visink)
+.endc
+.end
+"""
+
+# Channel bench stimulus on the model
+MODEL_DECK = """gyrstrip model, 1 MIP on 5 uA at 10 pF
+.temp {temp}
+.options method=gear reltol=1e-4
+.include {root}/benches/sensor.inc
+.param qmip=3.8452e-15
+{card}
+
+xsensor in far 0 strip_sensor cdet={cdet}
+xleakage far 0 strip_leakage ileak={ileak} noise_copy=0
+Vq qnode far 0
+Iq 0 qnode PULSE(0 {{qmip/10n}} 30u 1n 1n 9n 1)
+Nchannel in out 0 gyrstrip_fit
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) i(vq)
+tran 1n 30.6u
+wrdata model.dat v(out) i(vq)
+.endc
+.end
+"""
+
+# The channel bench itself, on the transistors
+CHANNEL_DECK = """gyrstrip channel, 1 MIP on 5 uA at 10 pF
+{header}
+.param cdet={cdet} ileak={ileak}
+{netlist}
+.include {root}/cells/gyr_core.spice
+.include {root}/cells/gyr_channel.spice
+{channel}
+"""
+
+
+class Corner:
+    def __init__(self):
+        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.kelvin = self.temp + 273.15
+        self.thermal = BOLTZMANN * self.kelvin / ELECTRON
+
+
+def run_ngspice(folder, name, text, osdi=()):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+        kit = [os.path.join(KIT, "osdi", name) for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+        for library in (*kit, *osdi):
+            handle.write(f"osdi {library}\n")
+    log = path[:-3] + ".log"
+    with open(log, "w") as handle:
+        run = subprocess.run(["ngspice", "-b", path], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+    with open(log) as handle:
+        text = handle.read()
+    trouble = [line for line in text.splitlines() if re.search(r"error|failed|aborted", line, flags=re.IGNORECASE)
+               and not re.match(r"\s*(warning|note)\b", line, flags=re.IGNORECASE)]
+    if run.returncode != 0 or trouble:
+        raise MeasureError(f"ngspice failed on {name}, see {log}")
+
+
+def columns(path, names):
+    table = read_table(path, names)
+    return {name: numpy.array(values) for name, values in table.items()}
+
+
+def printed(path, names):
+    """Values that ngspice's print wrote as `name = value` lines."""
+    values = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+                if match:
+                    values[match.group(1).lower()] = float(match.group(2))
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path} lacks {missing}")
+    return values
+
+
+def complex_columns(path, names):
+    frequency, data = read_complex_table(path, names)
+    result = {name: numpy.array(values) for name, values in data.items()}
+    result["frequency"] = numpy.array(frequency)
+    return result
+
+
+def at_frequency(frequency, values, target):
+    index = int(numpy.argmin(abs(numpy.log(frequency / target))))
+    return values[index]
+
+
+def nelder_mead(cost, start, steps, iterations=600):
+    points = [numpy.array(start, dtype=float)]
+    for index, step in enumerate(steps):
+        point = numpy.array(start, dtype=float)
+        point[index] += step
+        points.append(point)
+    values = [cost(point) for point in points]
+    for _ in range(iterations):
+        order = numpy.argsort(values)
+        points = [points[i] for i in order]
+        values = [values[i] for i in order]
+        centre = numpy.mean(points[:-1], axis=0)
+        reflected = centre + (centre - points[-1])
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = centre + 2 * (centre - points[-1])
+            expanded_value = cost(expanded)
+            points[-1], values[-1] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = centre + 0.5 * (points[-1] - centre)
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                for index in range(1, len(points)):
+                    points[index] = points[0] + 0.5 * (points[index] - points[0])
+                    values[index] = cost(points[index])
+    best = int(numpy.argmin(values))
+    return points[best], values[best]
+
+
+# Preamplifier
+
+def model_preamp_response(frequency, parameters, cdet):
+    """pre per unit current at the far end of the strip, per unit series current at pre and per unit
+    current from pre into in, for the model's preamplifier on the five-section strip."""
+    gm1, a0, cin, cf, rf, tau_fold = (parameters[key] for key in ("gm1", "a0", "cin", "cf", "rf", "tau_fold"))
+    resistance = cdet * 2e12
+    results = []
+    for f in frequency:
+        s = 2j * math.pi * f
+        # nodes: in, n1, n2, n3, n4, far, pre
+        y = numpy.zeros((7, 7), dtype=complex)
+        for left in range(5):
+            g = 1 / resistance
+            y[left, left] += g
+            y[left + 1, left + 1] += g
+            y[left, left + 1] -= g
+            y[left + 1, left] -= g
+            y[left + 1, left + 1] += s * cdet / 5
+        feedback = 1 / rf + s * cf
+        y[0, 0] += s * cin + feedback
+        y[0, 6] -= feedback
+        y[6, 0] -= feedback
+        y[6, 6] += feedback + gm1 / a0 + s * LOAD_CAPACITANCE
+        y[6, 0] += gm1 / (1 + s * tau_fold)
+        drives = numpy.zeros((7, 3), dtype=complex)
+        drives[5, 0] = 1
+        drives[6, 1] = 1
+        drives[0, 2], drives[6, 2] = -1, 1
+        solution = numpy.linalg.solve(y, drives)
+        results.append(solution[6, :])
+    return numpy.array(results)
+
+
+def fit_preamp(folder, corner):
+    op = printed(os.path.join(folder, "core_op.txt"), ["v(in)", "v(pre)", "v(pf)", "v(vcon)", "v(sh)", "v(out)"])
+    opened = complex_columns(os.path.join(folder, "core_open.dat"), ["v(pre)", "v(in)"])
+    closed = complex_columns(os.path.join(folder, "core_closed.dat"), ["v(pre)", "v(pf)", "v(sh)", "v(out)"])
+    frequency = closed["frequency"]
+
+    # open-loop gain as one pole above the bias filters' doublet near 10 kHz
+    gain = -opened["v(pre)"] / opened["v(in)"]
+    band = (opened["frequency"] >= 200e3) & (opened["frequency"] <= 10e6)
+    s = 2j * math.pi * opened["frequency"][band]
+
+    def gain_cost(point):
+        a0, pole = numpy.exp(point)
+        return float(numpy.sum(abs(numpy.log(a0 / (1 + s / pole) / gain[band])) ** 2))
+
+    point, _ = nelder_mead(gain_cost, [math.log(1000), math.log(2 * math.pi * 1e6)], [0.5, 0.5])
+    a0, pole = (float(value) for value in numpy.exp(point))
+
+    # Cf, the input capacitance and the cascode pole from the closed-loop
+    # transimpedance in the shaper's pass band, and Rf below it, where the
+    # decay sets the undershoot
+    chain = abs(closed["v(sh)"] / closed["v(pre)"])
+    upper = (frequency >= 700e3) & (frequency <= 30e6)
+    lower = (frequency >= 20e3) & (frequency <= 700e3)
+    weight = chain[upper] / numpy.max(chain[upper])
+    parameters = {"gm1": a0 * pole * LOAD_CAPACITANCE, "a0": a0, "cin": 5e-12, "cf": 300e-15,
+                  "rf": abs(at_frequency(frequency, closed["v(pre)"], 100)), "tau_fold": 2e-9}
+
+    def upper_cost(point):
+        trial = dict(parameters, cin=math.exp(point[0]), cf=math.exp(point[1]), tau_fold=math.exp(point[2]))
+        model = model_preamp_response(frequency[upper], trial, CDET)[:, 0]
+        return float(numpy.sum(weight * abs(numpy.log(model / closed["v(pre)"][upper])) ** 2))
+
+    def lower_cost(point):
+        trial = dict(parameters, rf=math.exp(point[0]))
+        model = model_preamp_response(frequency[lower], trial, CDET)[:, 0]
+        return float(numpy.sum(abs(numpy.log(model / closed["v(pre)"][lower])) ** 2))
+
+    for _ in range(2):
+        point, _ = nelder_mead(upper_cost, [math.log(parameters[key]) for key in ("cin", "cf", "tau_fold")],
+                               [0.5, 0.2, 0.5], iterations=400)
+        parameters.update(cin=math.exp(point[0]), cf=math.exp(point[1]), tau_fold=math.exp(point[2]))
+        point, _ = nelder_mead(lower_cost, [math.log(parameters["rf"])], [0.2], iterations=100)
+        parameters["rf"] = math.exp(point[0])
+    parameters = {key: float(value) for key, value in parameters.items()}
+    rf = parameters["rf"]
+
+    parameters["vin0"] = op["v(in)"]
+    parameters["vcon"] = op["v(vcon)"]
+    parameters["gfollow"] = abs(at_frequency(frequency, closed["v(pf)"] / closed["v(pre)"], 1e6))
+    parameters["vout0"] = op["v(out)"]
+    parameters["gbuf"] = abs(at_frequency(frequency, closed["v(out)"] / closed["v(sh)"], 1e6))
+
+    # Follower and shaper as one band-pass from pre to sh, -k s tau / (1 + s tau / q + (s tau)^2).
+    # The follower loses 6 % of its gain into Cc in the pass band, so its
+    # gain below the band is kept apart only to scale ksh.
+    band = (frequency >= 100e3) & (frequency <= 50e6)
+    shaper = (closed["v(sh)"] / closed["v(pre)"])[band]
+    s = 2j * math.pi * frequency[band]
+
+    def shaper_cost(point):
+        k, tau, q = numpy.exp(point)
+        model = -k * s * tau / (1 + s * tau / q + (s * tau) ** 2)
+        return float(numpy.sum(abs(model - shaper) ** 2) / numpy.max(abs(shaper)) ** 2)
+
+    point, _ = nelder_mead(shaper_cost, [math.log(13), math.log(30e-9), math.log(0.5)], [0.3, 0.3, 0.3])
+    k, parameters["tau_sh"], parameters["q_sh"] = (float(value) for value in numpy.exp(point))
+    parameters["ksh"] = k / parameters["gfollow"]
+
+    # series noise at the input from the spectrum at pre, less the feedback resistor's share
+    noise = read_table(os.path.join(folder, "core_noise.dat"), ["frequency", "onoise_spectrum"])
+    noise_frequency = numpy.array(noise["frequency"])
+    density = numpy.array(noise["onoise_spectrum"]) ** 2
+    band = (noise_frequency >= 10e3) & (noise_frequency <= 30e6)
+    response = model_preamp_response(noise_frequency[band], parameters, CDET)
+    series = abs(response[:, 1]) ** 2 * parameters["gm1"] ** 2
+    feedback = abs(response[:, 2]) ** 2 * 4 * BOLTZMANN * corner.kelvin / rf
+    excess = density[band] - feedback
+    basis = numpy.stack([series, series / noise_frequency[band]], axis=1) / density[band][:, None]
+    solution, *_ = numpy.linalg.lstsq(basis, excess / density[band], rcond=None)
+    parameters["sv_white"] = max(float(solution[0]), 0.0)
+    parameters["kv_flicker"] = max(float(solution[1]), 0.0)
+    return parameters
+
+
+# Compensation
+
+def fit_comp(folder, corner, parameters):
+    vcon = parameters["vcon"]
+    pair = columns(os.path.join(folder, "comp_pair.dat"), ["v-sweep", "i(vc1)", "i(visink)"])
+    offset = vcon - pair["v-sweep"]
+    into_c1 = pair["i(vc1)"]
+
+    # tanh of the slow pair, between the discharge and the fast edge
+    used = (offset >= -0.06) & (offset <= 0.09)
+    scale = numpy.max(abs(into_c1[used]))
+
+    # The tail is kept within a few times the largest current seen, since at
+    # ff_hot the pair stays nearly linear over the whole window.
+    def tail(value):
+        return scale * (0.5 + 2.5 / (1 + math.exp(-value)))
+
+    def pair_cost(point):
+        itail, gm, voff = tail(point[0]), math.exp(point[1]), point[2]
+        model = itail * numpy.tanh(gm * (offset[used] + voff) / itail)
+        return float(numpy.sum((model - into_c1[used]) ** 2) / scale ** 2)
+
+    point, _ = nelder_mead(pair_cost, [0.0, math.log(scale / 0.05), 0.0], [0.5, 0.3, 0.01])
+    itail, gm_pair, voff = tail(point[0]), math.exp(point[1]), float(point[2])
+    parameters["gm_pair"] = gm_pair
+    parameters["itail"] = itail
+    parameters["voff"] = voff
+
+    # discharge above vcon, from its quarter, half and three-quarter points
+    above = offset <= -0.15
+    if not numpy.any(above):
+        raise MeasureError("the pair sweep does not reach 150 mV above vcon")
+    idis = max(-float(numpy.mean(into_c1[above])) - itail, 0.0)
+    parameters["idis"] = idis
+    if idis > 0:
+        rising = -into_c1 - itail
+        lifted = -offset
+        quarter, half, three = (float(numpy.interp(share * idis, rising, lifted)) for share in (0.25, 0.5, 0.75))
+        parameters["vdis"] = half
+        parameters["wdis"] = max((three - quarter) / 1.1, 1e-3)
+
+    parameters["c1"] = printed(os.path.join(folder, "comp_c1.txt"), ["c1_farad"])["c1_farad"]
+
+    # sink: gate voltage against ln of the current, with the degeneration
+    sink = columns(os.path.join(folder, "comp_sink.dat"), ["v-sweep", "i(visink)", "i(vc1)"])
+    current = -sink["i(visink)"]
+    used = (current > 30e-9) & (current < 6e-6)
+    if numpy.count_nonzero(used) < 10:
+        raise MeasureError("the sink sweep reaches too few points between 30 nA and 6 uA")
+    basis = numpy.stack([numpy.ones(numpy.count_nonzero(used)), current[used] - 1e-6,
+                         corner.thermal * numpy.log(current[used] / 1e-6)], axis=1)
+    (v3, r3, n3), *_ = numpy.linalg.lstsq(basis, sink["v-sweep"][used], rcond=None)
+    parameters["v3"], parameters["r3"], parameters["n3"] = float(v3), float(max(r3, 0.0)), float(n3)
+
+    # fast sink beyond its edge, with C1 at 0 V
+    fast = columns(os.path.join(folder, "comp_fast.dat"), ["v-sweep", "i(visink)", "i(vc1)"])
+    drive = vcon - fast["v-sweep"]
+    current = -fast["i(visink)"]
+    used = (current > 1e-6) & (current < 8e-6)
+    if numpy.count_nonzero(used) < 5:
+        raise MeasureError("the fast sink sweep reaches too few points between 1 and 8 uA")
+    gfast, intercept = numpy.polyfit(drive[used], current[used], 1)
+    parameters["gfast"] = float(gfast)
+    parameters["vedge"] = float(-intercept / gfast)
+
+    # booster onto C1, with C1 above the level where its floor acts
+    boost = columns(os.path.join(folder, "comp_boost.dat"), ["v-sweep", "i(visink)", "i(vc1)"])
+    drive = vcon - boost["v-sweep"]
+    pick = int(numpy.argmin(abs(drive - (parameters["vedge"] + 0.08))))
+    soft = drive[pick] - parameters["vedge"]
+    extra = boost["i(vc1)"][pick] - itail
+    parameters["kboost"] = float(max(extra / (gfast * soft), 0.0))
+
+    # share and lag of the fast sink after a step below the edge at 1 us
+    lag = columns(os.path.join(folder, "comp_lag.dat"), ["time", "i(visink)"])
+    time, current = lag["time"], -lag["i(visink)"]
+    final = current[-1]
+    early = numpy.interp(1.2e-6, time, current)
+    fdirect = min(max(early / final, 0.0), 1.0)
+    target = early + (final - early) * (1 - math.exp(-1))
+    after = (time > 1.2e-6) & (current >= target)
+    if not numpy.any(after) or final <= 0:
+        raise MeasureError("the fast sink does not rise after the step")
+    parameters["fdirect"] = float(fdirect)
+    parameters["tau_fast"] = float(time[numpy.argmax(after)] - 1.01e-6)
+    return parameters
+
+
+def model_card(parameters):
+    values = " ".join(f"{key}={value:.6g}" for key, value in sorted(parameters.items()))
+    return f".model gyrstrip_fit gyrstrip {values}"
+
+
+def fit(folder, header, netlist, corner):
+    run_ngspice(folder, "core.sp", CORE_DECK.format(header=header, netlist=netlist, root=ROOT, cdet=CDET))
+    parameters = fit_preamp(folder, corner)
+    vcon, vin = parameters["vcon"], parameters["vin0"]
+    run_ngspice(folder, "comp.sp", COMP_DECK.format(
+        header=header, netlist=netlist, vcon=vcon, vin=vin, step_low=vcon - 0.3,
+        pair_low=vcon - 0.12, pair_high=vcon + 0.2, fast_low=vcon - 0.4, boost_c1=0.9))
+    parameters = fit_comp(folder, corner, parameters)
+    parameters["cl"] = LOAD_CAPACITANCE
+    return parameters
+
+
+def model_peak(folder, parameters, corner):
+    card = model_card(parameters)
+    with open(os.path.join(folder, "model_card.spice"), "w") as handle:
+        handle.write(f"* gyrstrip model card fitted at {corner.name}, written by model/fit.py\n{card}\n")
+    run_ngspice(folder, "model.sp", MODEL_DECK.format(temp=corner.temp, root=ROOT, card=card, cdet=CDET, ileak=ILEAK),
+                osdi=[OSDI])
+    return single_hit(transient(folder, "model.dat"))[1]
+
+
+def transistor_peak(folder, header, netlist):
+    with open(os.path.join(ROOT, "benches", "channel.sp")) as handle:
+        lines = handle.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.lower().startswith(".include ../cells/"):
+            continue
+        if line.lower().startswith(".include "):
+            line = f".include {ROOT}/benches/{line.split()[1]}"
+        body.append(line)
+    run_ngspice(folder, "channel.sp", CHANNEL_DECK.format(header=header, netlist=netlist, root=ROOT, cdet=CDET,
+                                                         ileak=ILEAK, channel="\n".join(body)))
+    return single_hit(transient(folder, "channel.dat"))[1]
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+            header = handle.read()
+        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+            netlist = handle.read()
+        if not os.path.exists(OSDI):
+            raise MeasureError(f"{OSDI} is missing; make model builds it")
+        corner = Corner()
+        parameters = fit(folder, header, netlist, corner)
+        model = model_peak(folder, parameters, corner)
+        transistors = transistor_peak(folder, header, netlist)
+    except (MeasureError, OSError, KeyError, ValueError, IndexError, numpy.linalg.LinAlgError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for key, value in sorted(parameters.items()):
+        print(f"fit_{key} = {value:.6g}")
+    print(f"model_peak_mv = {1e3 * model:.5g}")
+    print(f"transistor_peak_mv = {1e3 * transistors:.5g}")
+    print(f"peak_error_pct = {100 * abs(model - transistors) / transistors:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
