@@ -6,7 +6,7 @@ BENCH ?= channel
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: sim bench test pytest signoff pending lock rail-check crossings crossing-runs clean gds plot
+.PHONY: sim bench test pytest signoff pending lock rail-check crossings crossing-runs clean gds plot datasheet-plots
 
 # the whole channel at tt, with its figures
 sim:
@@ -37,6 +37,13 @@ signoff: gds
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# datasheet curves in doc/ from a finished signoff run, named in each figure
+RUN ?= build/signoff/gyrstrip
+RUN_NAME ?= local run of commit $(shell git rev-parse --short HEAD)
+
+datasheet-plots:
+	python3 doc/plots.py $(RUN) "$(RUN_NAME)"
 
 pending:
 	@echo "== signoff/pending"
