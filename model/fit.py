@@ -32,36 +32,34 @@ CDET = 10e-12
 ILEAK = 5e-6
 LOAD_CAPACITANCE = 1e-12
 
-# Preamplifier loaded by the shaper and the buffer, biased by the bank. A
-# servo with a 30-year time constant sinks the Rf current at in, so that the
-# compensation takes no part above a few hertz.
+# Preamplifier loaded by the shaper and the buffer, biased by the bank, on
+# the test board with its supply network, 10 pF and 5 uA. A servo with a
+# 30-year time constant takes the compensation's place and sinks the Rf
+# current, so that nothing else moves below a few hertz. A plain source
+# sinks the leakage, because a servo stiff enough for 5 uA lost the
+# operating point at tt.
+# At ss_cold the open-loop gain falls steeply with the supply, which is why
+# the blocks see the board and the 127 other channels here too.
 CORE_DECK = """gyrstrip model fit, preamplifier and shaper
 {header}
+.param cdet={cdet} ileak={ileak}
 {netlist}
-.include {root}/benches/sensor.inc
+.include {root}/benches/testbench.inc
+.param sensor_cdet={{cdet}} leak_dc={{ileak}}
 
-Vvdd vdd 0 {{vdd}}
-Vvddp vdd_pre 0 {{vdd}}
-Vvcon vcon_src 0 {{vdd-0.25}}
-Rvcon vcon_src vcon 10k
-Cvcon vcon 0 100p
-Iref 0 ibias 10u
-Rsha0 0 sha0 1k
-Rsha1 vdd sha1 1k
-Rsha2 0 sha2 1k
-
-xpre in fb pre pf vcon vdd_pre vdd 0 ipre_n ipre_p gyr_preamp
-xshaper pf sh vdd 0 ish gyr_shaper
-xbuffer sh out vdd 0 ibuf gyr_buffer
-xbias ibias sha0 sha1 sha2 ipre_n ipre_p icomp ish ibuf vdd 0 gyr_bias
-Vcomp_bias icomp 0 0
-xsensor in far 0 strip_sensor cdet={cdet}
-Iin 0 far DC 0 AC 0
+xpre in fb pre pf vcon vdd_pre vdd vss ipre_n ipre_p gyr_preamp
+xshaper pf sh vdd vss ish gyr_shaper
+xbuffer sh out vdd vss ibuf gyr_buffer
+xbias ibias sha0 sha1 sha2 ipre_n ipre_p icomp ish ibuf vdd vss gyr_bias
+Vcomp_bias icomp vss 0
+Iq 0 qnode DC 0 AC 0
+Iswing 0 xshaper.g DC 0
 
 Eservo servo_in 0 vcon pre 1
 Rservo servo_in servo 1G
 Cservo servo 0 1
 Gservo in 0 servo 0 100u
+Isink_dc in 0 {{ileak}}
 
 * the amplifier also rests in a latched state with fold at the rail
 .nodeset v(in)={{vdd-0.42}} v(xpre.fold)=0.4
@@ -76,12 +74,15 @@ print v(in) v(pre) v(pf) v(vcon) v(sh) v(out) > core_op.txt
 ac dec 20 10 1g
 wrdata core_open.dat v(pre) v(in)
 alter vbreak acmag=0
-alter iin acmag=1
+alter iq acmag=1
 ac dec 20 10 1g
 wrdata core_closed.dat v(pre) v(pf) v(sh) v(out)
-noise v(pre) iin dec 20 1k 100meg
+noise v(pre) iq dec 20 1k 100meg
 setplot previous
 wrdata core_noise.dat onoise_spectrum
+* static swing of shaper and buffer, driven through the shaper's feedback resistor
+dc iswing 0.4u -2u -10n
+wrdata core_swing.dat v(sh) v(out)
 .endc
 .end
 """
@@ -358,6 +359,24 @@ def fit_preamp(folder, corner):
     k, parameters["tau_sh"], parameters["q_sh"] = (float(value) for value in numpy.exp(point))
     parameters["ksh"] = k / parameters["gfollow"]
 
+    # Static compression of shaper and buffer, as out = gbuf (x + a2 x^2 + a3 x^3)
+    # for a shaper swing x that would be linear. It is fitted up to about
+    # 5 MIP, where the pulse's peak is a quasi-static point.
+    swing = columns(os.path.join(folder, "core_swing.dat"), ["i-sweep", "v(sh)", "v(out)"])
+    current, out = swing["i-sweep"], swing["v(out)"]
+    rest = int(numpy.argmin(abs(current)))
+    if not 0 < rest < len(current) - 1:
+        raise MeasureError("the swing sweep does not pass through zero")
+    slope = (out[rest + 1] - out[rest - 1]) / (current[rest + 1] - current[rest - 1])
+    linear = slope * (current - current[rest]) / parameters["gbuf"]
+    excess = (out - out[rest]) / parameters["gbuf"] - linear
+    used = (linear >= -0.06) & (linear <= 0.33)
+    if numpy.max(linear[used]) < 0.3:
+        raise MeasureError("the swing sweep does not reach 0.3 V at the shaper")
+    basis = numpy.stack([linear[used] ** 2, linear[used] ** 3], axis=1)
+    (a2, a3), *_ = numpy.linalg.lstsq(basis, excess[used], rcond=None)
+    parameters["sh_a2"], parameters["sh_a3"] = float(a2), float(a3)
+
     # series noise at the input from the spectrum at pre, less the feedback resistor's share
     noise = read_table(os.path.join(folder, "core_noise.dat"), ["frequency", "onoise_spectrum"])
     noise_frequency = numpy.array(noise["frequency"])
@@ -468,7 +487,7 @@ def model_card(parameters):
 
 
 def fit(folder, header, netlist, corner):
-    run_ngspice(folder, "core.sp", CORE_DECK.format(header=header, netlist=netlist, root=ROOT, cdet=CDET))
+    run_ngspice(folder, "core.sp", CORE_DECK.format(header=header, netlist=netlist, root=ROOT, cdet=CDET, ileak=ILEAK))
     parameters = fit_preamp(folder, corner)
     vcon, vin = parameters["vcon"], parameters["vin0"]
     run_ngspice(folder, "comp.sp", COMP_DECK.format(

@@ -32,6 +32,8 @@ module gyrstrip(in, out, vss);
     parameter real tau_sh = 30n from (0:inf);
     parameter real q_sh = 0.5 from (0:inf);
     parameter real gbuf = 0.85;
+    parameter real sh_a2 = 0;
+    parameter real sh_a3 = 0;
     parameter real vout0 = 0.45;
 
     // compensation
@@ -96,8 +98,8 @@ module gyrstrip(in, out, vss);
         I(sh) <+ tau_sh * ddt(V(sh)) - V(rate);
         I(rate) <+ tau_sh * ddt(V(rate) + ksh * gfollow * V(pre, vss)) + V(sh) + V(rate) / q_sh;
 
-        // output follower
-        V(out, vss) <+ vout0 + gbuf * V(sh);
+        // output follower, with the static compression of shaper and buffer
+        V(out, vss) <+ vout0 + gbuf * V(sh) * (1 + sh_a2 * V(sh) + sh_a3 * V(sh) * V(sh));
 
         // noise
         I(pre, vss) <+ white_noise(gm1 * gm1 * sv_white, "series");
