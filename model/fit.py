@@ -481,6 +481,19 @@ def fit_comp(folder, corner, parameters):
     return parameters
 
 
+def loop_figures(parameters, corner):
+    """Separation of the slow loop from the preamplifier at 5 uA, in the two forms of the plan."""
+    sink = ILEAK + (parameters["vcon"] - parameters["vin0"]) / parameters["rf"]
+    gm3 = 1 / (parameters["r3"] + parameters["n3"] * corner.thermal / sink)
+    slow = parameters["c1"] / (parameters["gm_pair"] * gm3 * parameters["rf"])
+    decay = parameters["rf"] * parameters["cf"]
+    return {
+        "gm3_5ua": gm3,
+        "loop_separation": slow / decay,
+        "pair_rule_ratio": (parameters["c1"] / gm3) / (2 * parameters["cf"] / parameters["gm_pair"]),
+    }
+
+
 def model_card(parameters):
     values = " ".join(f"{key}={value:.6g}" for key, value in sorted(parameters.items()))
     return f".model gyrstrip_fit gyrstrip {values}"
@@ -540,6 +553,8 @@ def main():
         return 1
     for key, value in sorted(parameters.items()):
         print(f"fit_{key} = {value:.6g}")
+    for key, value in loop_figures(parameters, corner).items():
+        print(f"{key} = {value:.5g}")
     print(f"model_peak_mv = {1e3 * model:.5g}")
     print(f"transistor_peak_mv = {1e3 * transistors:.5g}")
     print(f"peak_error_pct = {100 * abs(model - transistors) / transistors:.4g}")
