@@ -64,3 +64,26 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_markers_fail():
     with pytest.raises(results_table.ReportError):
         results_table.replace_between("no markers here", "| table |")
+
+
+def test_project_rows_and_sources_in_rst(tmp_path):
+    folder, limits = report(tmp_path, values=VALUES + "loop_separation,ss_cold,6.1,times,schematic\n",
+                            statuses=(("charge_gain", "pass"), ("power", "fail"), ("loop_separation", "pass")))
+    project = tmp_path / "project.toml"
+    project.write_text('[[spec]]\nname = "loop_separation"\nfigure = "model.loop_separation"\nmin = 4\n'
+                       'unit = "times"\n')
+    lines = results_table.table(folder, limits, str(project), style="rst").splitlines()
+    assert lines[0] == ".. list-table::"
+    row = lines[lines.index("   * - loop_separation"):]
+    assert row[1:7] == ["     - ≥ 4 times", "     - n/a", "     - 6.1", "     - n/a",
+                        "     - model, fitted to the blocks", "     - pass"]
+    charge = lines[lines.index("   * - charge_gain"):]
+    assert charge[5] == "     - transistors, core extracted"
+
+
+def test_rst_markers():
+    text = "head\n\n.. results begin\n\nold\n\n.. results end\n\ntail\n"
+    replaced = results_table.replace_between(text, "new", style="rst")
+    assert replaced == "head\n\n.. results begin\n\nnew\n\n.. results end\n\ntail\n"
+    with pytest.raises(results_table.ReportError):
+        results_table.replace_between("<!-- results begin --> x <!-- results end -->", "new", style="rst")

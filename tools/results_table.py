@@ -1,7 +1,8 @@
-"""Results table of the README from the report of one `signoff run`.
+"""Results table of the README or the datasheet from the report of one `signoff run`.
 
-Run as `python3 tools/results_table.py build/signoff/gyrstrip README.md`.
-The table between the markers of the README is replaced; the rest is kept.
+Run as `python3 tools/results_table.py build/signoff/gyrstrip README.md` or
+`... doc/datasheet.rst`. The table between the markers is replaced; the rest
+is kept. The datasheet's table says where each figure comes from.
 """
 
 import csv
@@ -10,10 +11,21 @@ import os
 import sys
 import tomllib
 
-BEGIN = "<!-- results begin -->"
-END = "<!-- results end -->"
+MARKERS = {"md": ("<!-- results begin -->", "<!-- results end -->"),
+           "rst": (".. results begin", ".. results end")}
+BEGIN, END = MARKERS["md"]
 CORNERS = ("tt", "ss_cold", "ff_hot")
-LIMITS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff", "gyrstrip.limits.toml")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS = os.path.join(ROOT, "signoff", "gyrstrip.limits.toml")
+PROJECT = os.path.join(ROOT, "signoff", "gyrstrip.toml")
+
+# Where the figures of a bench come from. Every transistor bench simulates
+# the core extracted from its layout and the other blocks from their schematics.
+SOURCES = {
+    "model": "model, fitted to the blocks, against the transistor channel",
+    "model_noise": "model against the transistor channel",
+}
+TRANSISTORS = "transistors, core extracted"
 
 
 class ReportError(Exception):
@@ -75,13 +87,33 @@ def read_statuses(folder):
     return {item["name"]: item["status"] for item in items}
 
 
-def table(folder, limits_path=LIMITS):
-    with open(limits_path, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
+def source(row):
+    if row["name"] == "loop_separation":
+        return "model, fitted to the blocks"
+    return SOURCES.get(row["figure"].split(".")[0], TRANSISTORS)
+
+
+def rows_of(limits_path, project_path):
+    rows = []
+    for path in (limits_path, project_path):
+        if path is None:
+            continue
+        with open(path, "rb") as handle:
+            rows.extend(tomllib.load(handle).get("spec", []))
+    return rows
+
+
+def table(folder, limits_path=LIMITS, project_path=None, style="md"):
+    rows = rows_of(limits_path, project_path)
     values, netlists = read_values(folder)
     statuses = read_statuses(folder)
-    lines = ["| row | limit | tt | ss_cold | ff_hot | netlist | status |",
-             "|---|---|---|---|---|---|---|"]
+    if style == "rst":
+        lines = [".. list-table::", "   :header-rows: 1", "",
+                 "   * - row", "     - limit", "     - tt", "     - ss_cold", "     - ff_hot", "     - source",
+                 "     - status"]
+    else:
+        lines = ["| row | limit | tt | ss_cold | ff_hot | netlist | status |",
+                 "|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
         label = f"{name} (stretch)" if row.get("stretch") else name
@@ -95,16 +127,23 @@ def table(folder, limits_path=LIMITS):
             status = "stretch, gates nothing"
         if status is None:
             raise ReportError(f"the report has no verdict on row {name}")
-        lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} | {netlist} | {status} |")
+        if style == "rst":
+            fields = [label, limit_text(row), *cells, source(row), status]
+            lines.append(f"   * - {fields[0]}")
+            lines.extend(f"     - {field}" for field in fields[1:])
+        else:
+            lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} | {netlist} | {status} |")
     return "\n".join(lines)
 
 
-def replace_between(text, body):
-    if BEGIN not in text or END not in text:
+def replace_between(text, body, style="md"):
+    begin, end = MARKERS[style]
+    if begin not in text or end not in text:
         raise ReportError("the document lacks the results markers")
-    head, rest = text.split(BEGIN, 1)
-    _old, tail = rest.split(END, 1)
-    return f"{head}{BEGIN}\n{body}\n{END}{tail}"
+    head, rest = text.split(begin, 1)
+    _old, tail = rest.split(end, 1)
+    spacer = "\n\n" if style == "rst" else "\n"
+    return f"{head}{begin}{spacer}{body}{spacer}{end}{tail}"
 
 
 def main(arguments):
@@ -112,11 +151,12 @@ def main(arguments):
         print("usage: results_table.py SIGNOFF_FOLDER DOCUMENT", file=sys.stderr)
         return 2
     folder, document = arguments
+    style = "rst" if document.endswith(".rst") else "md"
     try:
-        body = table(folder)
+        body = table(folder, LIMITS, PROJECT, style)
         with open(document) as handle:
             text = handle.read()
-        text = replace_between(text, body)
+        text = replace_between(text, body, style)
     except (ReportError, OSError) as error:
         print(f"results_table.py: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,185 @@
+Behavioural model
+=================
+
+``model/gyrstrip.va`` describes one channel from the strip input to the hold
+node in ten state equations. A user simulates it in place of the transistor
+channel, for example 128 of them on a strip sensor, and the project runs its
+long records on it (see the records). OpenVAF compiles it (``make model``
+writes ``build/model/gyrstrip.osdi``), and ngspice loads it with ``osdi`` in
+``.spiceinit``::
+
+    Nchannel in out 0 gyrstrip_fit
+    .model gyrstrip_fit gyrstrip a0=768 c1=20.1p cf=302f ...
+
+The model has three terminals: ``in`` (the strip, into which the charge and
+the leakage flow), ``out`` (the hold node) and ``vss``. The board, the bias
+bank and the supplies are not modelled, so the model holds the operating
+point of the corner it was fitted at. Every parameter comes from the
+parameter fit at one corner, which writes the card above.
+
+Equations
+---------
+
+The preamplifier is a transconductor with one pole at the folding node and
+one at its output. Its input node collects the strip current
+:math:`I_{strip}`, the feedback network and the two sinks of the
+compensation:
+
+.. math::
+
+   C_{in}\,\dot V_{in} + C_f\,(\dot V_{in} - \dot V_{pre}) + \frac{V_{in} - V_{pre}}{R_f} + I_3 + I_{fast} = I_{strip}
+
+   \tau_{fold}\,\dot x + x = V_{in} - V_{in0}
+
+   C_L\,\dot V_{pre} + g_{m1}\,x + \frac{g_{m1}}{A_0}\,(V_{pre} - V_{CON}) = C_f\,(\dot V_{in} - \dot V_{pre}) + \frac{V_{in} - V_{pre}}{R_f}
+
+:math:`C_L` is fixed at 1 pF and only scales :math:`g_{m1}`, since the fit
+gives the gain-bandwidth product :math:`g_{m1}/C_L`.
+
+The compensation integrates the slow pair's current on C1. Its state is the
+logarithm of the sink current :math:`u = \ln(I_3 / 1\,\mu A)`, because the
+sink's gate voltage is an explicit function of its current, a degenerated
+device in weak and moderate inversion:
+
+.. math::
+
+   V_{C1}(I_3) = V_3 + R_3\,(I_3 - 1\,\mu A) + n_3 U_T \ln\frac{I_3}{1\,\mu A}
+
+   C_1\,\frac{d V_{C1}(I_3)}{dt} = I_{pair} + I_{boost} - I_{dis}
+
+   I_{pair} = I_{tail} \tanh\frac{G_{m1}\,(V_{CON} + V_{off} - V_{pre})}{I_{tail}}
+
+The fast path conducts beyond its edge :math:`V_{edge}` below VCON, with a
+smooth knee of width :math:`w`. A share :math:`f_{direct}` acts at once and
+the rest through the lag of the rectifier's low-pass. The booster feeds C1
+with a share of the unlagged drive, and the discharge takes C1 down once
+``pre`` sits :math:`V_{dis}` above VCON:
+
+.. math::
+
+   s = w \ln\left(1 + e^{(V_{CON} - V_{pre} - V_{edge})/w}\right)
+
+   \tau_{fast}\,\dot\ell + \ell = s
+
+   I_{fast} = g_{fast}\,(f_{direct}\,s + (1 - f_{direct})\,\ell), \qquad I_{boost} = k_{boost}\,g_{fast}\,s
+
+   I_{dis} = \tfrac12 I_{dis,max} \left(1 + \tanh\frac{V_{pre} - V_{CON} - V_{dis}}{w_{dis}}\right)
+
+The follower and the shaper form one band-pass from ``pre`` to the shaper
+output :math:`y`, with the rate :math:`r = \tau_{sh}\,\dot y` as its second
+state. With :math:`Q = 0.5` this is the CR-RC shaper with equal constants.
+The transistor shaper fits :math:`Q` near 0.7, because its amplifier closes
+its own loop through Cfs. The output follower adds the static compression of
+shaper and buffer:
+
+.. math::
+
+   \tau_{sh}\,\dot y = r, \qquad \tau_{sh}\,\frac{d}{dt}\left(r + k_{sh} g_f V_{pre}\right) = -y - \frac{r}{Q}
+
+   V_{out} = V_{out0} + g_{buf}\,(y + a_2 y^2 + a_3 y^3)
+
+The preamplifier's decay through :math:`R_f C_f` reaches the shaper's
+differentiation, which gives the undershoot after each pulse. No pole-zero
+cancellation is present in the circuit, so none is in the model.
+
+Noise
+-----
+
+Every source is written out, since a contribution such as ``V/r`` in
+Verilog-A makes no noise of its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - density
+     - where
+   * - series, white and 1/f
+     - :math:`S_w + K_f/f` (V²/Hz), as :math:`g_{m1}^2` times that at ``pre``
+     - input device, its loads and the stages behind it, referred to the input
+   * - feedback resistor
+     - :math:`4kT/R_f`
+     - between ``in`` and ``pre``
+   * - sink MC3
+     - :math:`\frac{2qI_3}{(1+g_w R_3)^2} + \frac{4kT}{R_3}\left(\frac{g_w R_3}{1+g_w R_3}\right)^2`, :math:`g_w = I_3/(n_3 U_T)`
+     - at ``in``
+   * - leakage
+     - :math:`2qI_{leak}`
+     - from the sensor model of the bench, not from the model
+
+The noise of the compensation's pair and of the shaper is not written out.
+It is part of :math:`S_w` only as far as it reaches ``pre`` in the fit's
+block bench, so the shaper's own noise (about 140 e at 10 pF) is missing.
+
+Parameter fit
+-------------
+
+``model/fit.py`` runs as the command bench ``model`` at each corner. It
+simulates the blocks through the kit's models, with the core extracted from
+its layout, and reads the parameters from two block benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameters
+     - block bench
+     - how
+   * - :math:`A_0`, :math:`g_{m1}/C_L`
+     - preamplifier, shaper, buffer and bias bank on the test board (supply
+       network and 127 other channels), 10 pF and 5 uA, a servo in place of
+       the compensation, the feedback wire broken by a 1 V AC source
+     - one pole fitted to the open-loop gain from 200 kHz to 10 MHz
+   * - :math:`C_{in}`, :math:`C_f`, :math:`\tau_{fold}`, :math:`R_f`
+     - the same board, a 1 A AC current at the far end of the strip
+     - the transimpedance to ``pre``, from 700 kHz to 30 MHz weighted by the
+       shaper's pass band for the first three, and from 20 to 700 kHz for
+       :math:`R_f`, twice in turn
+   * - :math:`g_f`, :math:`k_{sh}`, :math:`\tau_{sh}`, :math:`Q`, :math:`g_{buf}`
+     - the same run
+     - the band-pass fitted to ``sh`` over ``pre`` from 100 kHz to 50 MHz,
+       and the buffer's gain at 1 MHz
+   * - :math:`a_2`, :math:`a_3`
+     - the same board, a DC current into the shaper's input node
+     - out against the linear swing, up to 0.33 V at the shaper (about 5 MIP)
+   * - :math:`S_w`, :math:`K_f`
+     - the same board, ``.noise`` at ``pre``
+     - least squares from 10 kHz to 30 MHz, less the feedback resistor's share
+   * - :math:`I_{tail}`, :math:`G_{m1}`, :math:`V_{off}`, :math:`I_{dis,max}`, :math:`V_{dis}`, :math:`w_{dis}`
+     - compensation alone, C1 held by a source, ``pre`` swept through VCON
+     - tanh fitted from 60 mV above to 90 mV below VCON, the discharge from
+       the current 150 mV above
+   * - :math:`C_1`
+     - the same, 10 kHz AC on C1
+     - the capacitance seen at C1
+   * - :math:`V_3`, :math:`R_3`, :math:`n_3`
+     - the same, C1 swept with ``pre`` at VCON
+     - least squares of the gate voltage from 30 nA to 6 uA
+   * - :math:`g_{fast}`, :math:`V_{edge}`, :math:`k_{boost}`
+     - the same, ``pre`` swept down with C1 at 0 V and at 0.9 V
+     - a line through 1 to 8 uA of fast sink current, and the current into
+       C1 80 mV beyond the edge
+   * - :math:`f_{direct}`, :math:`\tau_{fast}`
+     - the same, ``pre`` stepped 0.3 V below VCON
+     - the share of the sink current 0.2 us after the step, and the time to
+       63 % of the rest
+
+The bench then runs the model and the transistor channel on the channel
+bench's stimulus (1 MIP on 5 uA at 10 pF, the hit 30 us after the start)
+and prints both peaks and ``peak_error_pct``, which the row
+``model_agreement`` holds to 3 %. It also prints ``loop_separation``, the
+slow loop's time constant :math:`C_1/(G_{m1} g_{m3} R_f)` over
+:math:`R_f C_f` at 5 uA, held to at least 4 by the project's own row, and
+the ratio of :math:`C_1/g_{m3}` to :math:`2 C_f/G_{m1}` for the datasheet.
+A second bench, ``model_noise``, fits the model again and compares its ENC
+with the transistors' at 5, 10 and 20 pF with 0 and 1 uA.
+
+Limits of the model
+-------------------
+
+The model holds one corner's operating point and has no supply, bias or
+power-up. It has no start-up device, so its power-up and any state with
+``pre`` far above VCON other than the discharge are not described. The sink
+is fitted from 30 nA to 6 uA. The fast path and the discharge are static
+curves with one lag, and the booster's cascode, the C1 floor and the
+rectifier's threshold are left out. The shaper's swing is a static
+compression fitted up to about 5 MIP, so a record beyond that extrapolates.
