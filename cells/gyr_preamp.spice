@@ -51,8 +51,15 @@ XCST timer vss cap_cmim w=15u l=15u $ 0.34 pF, linear near 0 V unlike a MOS gate
 * operating point at ss_cold, 20 pF and 5 uA was not found.
 XMWN waiting timer vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, little crowbar current on the slow edge
 XMWP waiting timer vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ twice XMWN, threshold near mid-rail
-XMLN release waiting vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMWN
-XMLP release waiting vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as XMWP, drives the switch gates
+XMLN release_drive waiting vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMWN
+XMLP release_drive waiting vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as XMWP
+
+* The switch gates are driven through XRSL into XCRL, so release rises in
+* about 1 us. A 20 ns edge put a 13 mV pulse on out through the switch
+* charge. The inverter itself stays strong, because a weak pull-up on
+* release cost the loop bench its operating point at ss_cold.
+XRSL release_drive release vss rhigh w=0.5u l=150u $ 400k
+XCRL release vss cap_cmim w=25u l=25u $ 1 pF, release rises in about 1 us
 
 * feedback network
 XCF fb in cap_cmim w=14u l=14u $ 300 fF

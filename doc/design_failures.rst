@@ -342,30 +342,85 @@ Preamplifier bias late after the supply ramp at ss_cold
    signoff/gyr_core.toml`` passes DRC, LVS, the planted fault and its rows
    (open-loop gain 69.7 dB, largest sink 17.4 uA at ss_cold).
 
-Fake pulse when the filter start ends (open)
-   With the kept timer, ``release`` rises from 0 to vdd in about 20 ns when
-   the timer crosses mid-rail. Through the gate capacitance of the two
-   switches the edge kicks ``nbias`` by 2 mV, ``pre`` steps by about -3 mV
-   and ``out`` shows a pulse of +13 mV, about a quarter of a MIP, some
-   24 us after a 1 us ramp at tt and ff_hot. That pulse sets the startup
+Fake pulse when the filter start ends
+   With the first timer, ``release`` rose from 0 to vdd in about 20 ns when
+   the timer crossed mid-rail. Through the gate capacitance of the two
+   switches the edge kicked ``nbias`` by 2 mV, ``pre`` stepped by about
+   -3 mV and ``out`` showed a pulse of +13 mV, about a quarter of a MIP, some
+   24 us after a 1 us ramp at tt and ff_hot. That pulse set the startup
    figure to 24.4 us at tt and 23.7 us at ff_hot after a 1 us ramp, and to
    19.8 and 19.0 us after a 10 us ramp (``signoff sim signoff/gyrstrip.toml
    startup``, extracted core). The review of the change found it too.
 
-   One attempt slowed the edge. The second inverter pulled up through a
-   0.3/10 um PMOS into 0.6 pF (XCRL), so ``release`` rose in about 1 us,
-   ``nbias`` moved by 0.4 mV and ``out`` by less than 0.9 mV, and every
-   startup case settled within 16.3 us at every corner (9.4 us at tt after
-   a 1 us ramp, extracted core). But in the CI run of commit ``42396a8`` the
-   loop bench lost its operating point at ss_cold with no leakage, at 5 and
-   20 pF (gmin stepping, source stepping and the transient operating point
-   all failed at the fine search for the C1 rest level, and a fresh
-   operating point at that level failed as well, in reruns of the deck).
-   A nodeset on the timer nodes, a coarser last search step and a 1 pA
-   floor under the leakage's noise diode did not help, so the slow edge
-   was taken out again and the case stays open in the pending list. A
-   slower edge that keeps the strong inverter in the operating point (a
-   series resistor before XCRL, say) is the next candidate.
+   Probe runs of the startup deck at tt after a 1 us ramp (the extracted
+   netlist edited by hand, ``ngspice -b`` in a scratch folder) split the
+   pulse. The switch charge and the wiring of ``release`` beside ``psg``,
+   ``nsg`` and ``ipre_p`` (1 to 2 fF each) gave about half of it each. The
+   pulse on ``out`` read 13.1 mV as drawn, 7.4 mV with 0.5/0.13 um switches,
+   7.0 mV without the ``release`` wiring capacitance and 1.3 mV without
+   both. A 250 kOhm resistor into 1 pF on the switch gates gave 1.9 mV, and
+   500 kOhm into 1 pF gave 1.1 mV.
+
+   Three attempts were made:
+
+   1. The second inverter pulled up through a 0.3/10 um PMOS into 0.6 pF
+      (XCRL), so ``release`` rose in about 1 us, ``nbias`` moved by 0.4 mV
+      and ``out`` by less than 0.9 mV, and every startup case settled within
+      16.3 us at every corner (9.4 us at tt after a 1 us ramp, extracted
+      core). But in the CI run of commit ``42396a8`` the loop bench lost its
+      operating point at ss_cold with no leakage, at 5 and 20 pF (gmin
+      stepping, source stepping and the transient operating point all
+      failed at the fine search for the C1 rest level, and a fresh operating
+      point at that level failed as well, in reruns of the deck). A nodeset
+      on the timer nodes, a coarser last search step and a 1 pA floor under
+      the leakage's noise diode did not help, so it was taken out again.
+   2. The inverter keeps its 0.6/1 um pull-up, and its output
+      ``release_drive`` reaches the switch gates through a 0.5/150 um rhigh
+      resistor (XRSL, about 400 kOhm) with 1 pF on ``release`` (XCRL, a
+      25 by 25 um MIM). At DC ``release`` sits on the strong inverter
+      through a resistor that carries no current. The ``release`` track now
+      runs below ``timer``, away from ``psg`` and ``ipre_p``. Every case
+      below was met, and this is kept.
+   3. The inverter and its 20 ns edge unchanged, with the switches shrunk
+      to 0.5/0.13 um (a wider Metal1 pad on their gate contacts for M1.d)
+      and the ``release`` track moved below ``waiting``, away from ``psg``.
+      After a 1 us ramp the startup figure read 10.3 us at tt and 7.2 us at
+      ff_hot with no leakage and 16.0 us at ss_cold with 5 uA, and the loop
+      bench at ss_cold with 5 pF and no leakage read 66.8 and 89.2 degrees.
+      But at ss_cold with 20 pF and no leakage the loop bench lost its
+      operating point again (gmin stepping, source stepping and the
+      transient operating point failed in four search sweeps), so this was
+      not kept.
+
+   The table gives the startup figures of attempt 2 (``signoff sim
+   signoff/gyrstrip.toml startup --corner CORNER --at ramp=RAMP --at
+   ileak=LEAK``, extracted core). The check hits read 0.96 to 1.05 of a
+   settled hit in every case.
+
+   ====================  ==========  ==========  ==========
+   ramp, leakage         tt          ss_cold     ff_hot
+   ====================  ==========  ==========  ==========
+   1 us, none            9.4 us      12.8 us     6.8 us
+   1 us, 5 uA            7.8 us      16.3 us     3.8 us
+   10 us, none           7.2 us
+   10 us, 5 uA           3.1 us
+   100 us, none          1.6 us      9.1 us      1.1 us
+   100 us, 5 uA          2.0 us      5.5 us      2.3 us
+   ====================  ==========  ==========  ==========
+
+   The loop bench found its operating point in every case that was run
+   (``signoff sim signoff/gyrstrip.toml loop --corner CORNER --at cdet=CDET
+   --at ileak=0``). The preamplifier margin read 66.9 and 91.9 degrees at
+   ss_cold with 5 and 20 pF, 67.8 at tt and 71.0 at ff_hot with 5 pF, and
+   the compensation margin 89.2, 89.2, 89.7 and 100.2 degrees. The
+   fast-path margin at ss_cold, 20 pF and 5 uA read 68.2 degrees, as
+   before. At tt the baseline bench gave shifts of 0.056 and 0.061 mV and
+   settling of 5.7 and 9.8 us at 5 and 20 pF, the pulse bench 45.7 to
+   58.3 mV/MIP and 45.5 to 62.8 ns, and the power bench 0.642 mW, all as in
+   the CI run of commit ``5ceb234``. ``signoff run signoff/gyr_core.toml``
+   passes DRC, LVS, the planted fault and its rows. XRSL lies above the
+   feedback devices and XCRL at the right end, so the cell grows from 880
+   to 908 um.
 
 Slow pair range used up at ff_hot
    At ff_hot and 5 uA the off-currents around C1 (booster, dummy,

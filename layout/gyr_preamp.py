@@ -6,15 +6,17 @@ import sys
 from wiring import Drawing, mos, resistor, tap
 
 # The cell is 55 um high, the channel pitch, with vss at y = 0 and vdd at the top.
-WIDTH = 880.0
+WIDTH = 908.0
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 draw = Drawing("gyr_preamp")
 
-# Metal4 tracks, source and drain nets low, gate and bias nets high
+# Metal4 tracks, source and drain nets low, gate and bias nets high.
+# release runs below timer and away from psg and ipre_p, which its edge
+# would otherwise reach through the track sides.
 for net, y in (("fold", 2.6), ("nsink", 3.4), ("nref", 4.2), ("nfoll", 5.0), ("pf", 5.8), ("pre", 6.6),
                ("lmid", 7.4), ("rmir", 8.2), ("vcon", 9.0), ("rgate", 9.8),
-               ("waiting", 41.8), ("timer", 42.6), ("release", 43.4),
+               ("release_drive", 41.0), ("waiting", 41.8), ("release", 42.6), ("timer", 43.4),
                ("psg", 44.2), ("ipre_p", 45.0), ("pbias", 45.8), ("nsg", 46.6), ("nbias", 47.4),
                ("ipre_n", 48.2), ("fb", 49.0)):
     draw.track(net, y)
@@ -133,20 +135,31 @@ draw.rect("NWell", 806.0, y4 - 2.8, 851.5, y4 + 11.0)
 y5 = 24.5
 tap(draw, "ptap1", 858.5, y5 - 2.5, 12.0, "vss", 859.0)
 mos(draw, "nmos", 861.0, y5, 0.3, 1, 1, d="waiting", g="timer", s="vss")
-mos(draw, "nmos", 866.0, y5, 0.3, 1, 1, d="release", g="waiting", s="vss")
+mos(draw, "nmos", 866.0, y5, 0.3, 1, 1, d="release_drive", g="waiting", s="vss")
 mos(draw, "pmos", 861.0, y5 + 7.0, 0.6, 1, 1, d="waiting", g="timer", s="vdd")
-mos(draw, "pmos", 866.0, y5 + 7.0, 0.6, 1, 1, d="release", g="waiting", s="vdd")
+mos(draw, "pmos", 866.0, y5 + 7.0, 0.6, 1, 1, d="release_drive", g="waiting", s="vdd")
 tap(draw, "ntap1", 858.5, y5 + 11.5, 12.0, "vdd", 859.0)
 draw.rect("NWell", 858.0, y5 + 5.0, 871.0, y5 + 13.0)
 
 # timer capacitor under them, bottom plate on the vss track
 draw.place("cmim", {"w": "15u", "l": "15u"}, 860.5, 0.6)
 draw.via(868.0, 1.0, "Metal4", "Metal5", columns=4)
-draw.rect("TopMetal1", 870.0, 14.0, 874.0, 43.1)
-draw.via(872.0, 42.6, "Metal4", "TopMetal1", columns=2)
+draw.rect("TopMetal1", 870.0, 14.0, 874.0, 43.9)
+draw.via(872.0, 43.4, "Metal4", "TopMetal1", columns=2)
 draw.track_x["timer"].append(872.0)
 draw.label("TopMetal1", 868.0, 8.0, "timer")
 draw.label("Metal5", 863.5, 1.0, "vss")
+
+# release edge filter, the resistor above the feedback devices and the
+# capacitor at the right edge with its bottom plate on the vss track
+resistor(draw, "rhigh", 746.0, 39.0, 0.5, 150, "release", "release_drive")
+draw.place("cmim", {"w": "25u", "l": "25u"}, 881.0, 0.6)
+draw.via(889.0, 1.0, "Metal4", "Metal5", columns=4)
+draw.rect("TopMetal1", 901.0, 19.0, 905.0, 42.9)
+draw.via(903.0, 42.6, "Metal4", "TopMetal1", columns=2)
+draw.track_x["release"].append(903.0)
+draw.label("TopMetal1", 893.0, 10.0, "release")
+draw.label("Metal5", 884.5, 1.0, "vss")
 
 # Cf, bottom plate on in over the in track, top plate out to the fb track
 draw.place("cmim", {"w": "14u", "l": "14u"}, 786.0, 36.5)
