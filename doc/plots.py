@@ -39,7 +39,7 @@ LINEARITY_FIT_TOP = 3.2
 LOOPS = (("preamp", "pre", "vpre_probe", "Preamplifier loop"),
          ("comp", "isink", "vcomp_probe", "Compensation loop"))
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-MODEL_ENC = re.compile(r"^enc_cdet_(\d+(?:\.\d+)?)p$")
+MODEL_ENC = re.compile(r"^enc_(model|transistors)_(\d+(?:\.\d+)?)p_(\d+)ua_e$")
 
 
 class PlotError(Exception):
@@ -81,10 +81,10 @@ def read_figures(path):
 
 def case_figures(folder):
     # post.log wins where both logs name a figure
-    paths = [os.path.join(folder, name) for name in ("post.log", "run.log")]
+    paths = [os.path.join(folder, name) for name in ("post.log", "run.log", "command.log")]
     present = [path for path in paths if os.path.exists(path)]
     if not present:
-        raise PlotError(f"{folder} has neither post.log nor run.log")
+        raise PlotError(f"{folder} has no post.log, run.log or command.log")
     figures = {}
     for path in reversed(present):
         figures.update(read_figures(path))
@@ -187,10 +187,11 @@ def enc_points(run):
         for name, value in case_figures(folder).items():
             match = MODEL_ENC.match(name)
             if match:
-                found.append((f"model noise bench, {case}", float(match.group(1)), value))
+                source, cdet, leakage = match.groups()
+                found.append((f"{source}, {case}, {leakage} uA", float(cdet), value))
         if not found:
-            raise PlotError(f"{folder}: no enc_cdet_<C>p lines in post.log or run.log")
-        points.extend(sorted(found, key=lambda point: point[1]))
+            raise PlotError(f"{folder}: no enc_model_ or enc_transistors_ lines in its logs")
+        points.extend(sorted(found))
     return points
 
 
@@ -390,9 +391,9 @@ def plot_enc(curves, run_name):
         corner = next((corner for corner in CORNERS if re.search(rf"\b{corner}\b", label)), None)
         colour = CORNER_COLOURS.get(corner, "0.3")
         marker, fill = ("s", "none") if label.endswith("1 uA") else ("o", colour)
-        if label.startswith("model"):
-            marker = "."
         style = "-" if len(points) > 1 else "none"
+        if label.startswith("model"):
+            marker, style = ".", "--"
         axes.plot([point[0] for point in points], [point[1] for point in points], color=colour,
                   marker=marker, markerfacecolor=fill, linestyle=style, linewidth=1, label=label)
     if not curves["model_noise"]:

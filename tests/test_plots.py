@@ -89,11 +89,12 @@ def test_enc_points(tmp_path):
 
     model = tmp_path / "spec" / "model_noise" / "tt"
     model.mkdir(parents=True)
-    (model / "run.log").write_text("enc_cdet_20p = 1500\nenc_cdet_5p = 700\nenc_cdet_2.5p = 600\n")
+    (model / "command.log").write_text("enc_model_20p_0ua_e = 1500\nenc_model_5p_0ua_e = 700\n"
+                                       "enc_transistors_5p_1ua_e = 650\nnoise_error_pct = 3\n")
     points = plots.enc_points(str(tmp_path))
-    assert points[6:] == [("model noise bench, tt", 2.5, 600.0), ("model noise bench, tt", 5.0, 700.0),
-                          ("model noise bench, tt", 20.0, 1500.0)]
+    assert points[6:] == [("model, tt, 0 uA", 5.0, 700.0), ("model, tt, 0 uA", 20.0, 1500.0),
+                          ("transistors, tt, 1 uA", 5.0, 650.0)]
 
-    (model / "run.log").write_text("enc_e = 900\n")
-    with pytest.raises(plots.PlotError, match="enc_cdet"):
+    (model / "command.log").write_text("enc_e = 900\n")
+    with pytest.raises(plots.PlotError, match="enc_model_"):
         plots.enc_points(str(tmp_path))

@@ -1,0 +1,287 @@
+gyrstrip datasheet
+==================
+
+gyrstrip is one readout channel for DC-coupled silicon microstrip sensors,
+built in IHP SG13G2 with 1.2 V sg13_lv devices. It integrates the charge of
+one strip, shapes it into a pulse that peaks about 50 ns after the hit and
+holds the pulse on a 1 pF capacitor for a following sampler or multiplexer.
+The channel sinks up to 5 uA of strip leakage itself, so the sensor needs
+neither coupling capacitors nor bias resistors. It follows the DC-coupled
+channel of the APVD_DC chip (A 128 channels analog readout chip (APVD_DC)
+for DC-coupled silicon detectors of the CMS tracker, Section 3), moved from
+a 5 V process to a supply of 1.08 to 1.32 V.
+
+How it works
+------------
+
+::
+
+                 vdd_pre                          vdd
+                    |                              |
+ strip --in--+--[gyr_preamp]--pre--pf--[gyr_shaper]--sh--[gyr_buffer]--out
+             |   Cf, Rf, start-up  |         ^                        Chold 1 pF
+             |                     |         | ish
+             +--isink--[gyr_comp]--+ vcon    |
+                 C1, MC3, fast path          |
+           [gyr_bias] <-- ibias, sha[2:0] ---+--> ipre_n ipre_p icomp ibuf
+
+The preamplifier is a folded-cascode charge amplifier. Its PMOS input device
+(900/0.5 um, about 330 uA) has source and bulk on their own supply pin
+``vdd_pre``. The charge lands on Cf (300 fF), so ``pre`` steps down by
+about 12.8 mV per MIP (24,000 e), and a long PMOS in triode (about
+1.7 MOhm) discharges Cf with a time constant near 0.5 us. An NMOS follower
+copies ``pre`` to ``pf``. The shaper differentiates ``pf`` through Cc
+(1.56 pF) into a PMOS common-source stage with a 280 kOhm poly resistor
+and 92 fF in its feedback, and its own loop gives the second pole of a
+band-pass that peaks about 50 ns after the charge. An NMOS follower puts
+the pulse on the hold capacitor at ``out``, positive for charge flowing
+into ``in``. The decay of Cf through the feedback resistor shows at ``out``
+as an undershoot of about a tenth of the pulse, a few hundred nanoseconds
+after it.
+
+The compensation holds ``pre`` at VCON. A weak-inversion pair compares the
+two and integrates the difference on C1 (20 pF in three MIM units), which
+drives the sink MC3 at ``in``. The slow loop is a slow integrator, so a
+single 1 MIP hit moves C1 by about 50 uV. A leakage step is taken first by a fast sink that
+conducts once ``pre`` is more than about 160 mV below VCON, far beyond the
+largest hit, and the slow loop then hands the current over to MC3 within
+20 us. A bias bank with low-voltage cascode mirrors feeds every block from
+one 10 uA reference, and the shaper code ``sha[2:0]`` sets the shaper
+current (40 + 10 x code uA, code 2 in every figure here).
+
+The preamplifier and the compensation (``gyr_core``) are drawn, at a pitch
+of 55 um, so 128 channels stack into a column 7.04 mm tall.
+
+.. image:: gyr_core_layout.png
+
+The core is 1488 by 55 um (``gyr_preamp`` 908 um, ``gyr_comp`` 580 um).
+The picture is drawn from the layout scripts by ``make plot``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - kind
+     - use
+   * - ``in``
+     - analog input
+     - the strip; DC leakage of 0 to 5 uA flows into it
+   * - ``out``
+     - analog output
+     - hold node with 1 pF inside the cell, baseline about 0.16 V at
+       ss_cold, 0.37 V at tt and 0.58 V at ff_hot
+   * - ``vcon``
+     - voltage input
+     - rest level of ``pre``, ``vdd`` less 0.25 V, through 10 kOhm and
+       100 pF on the board
+   * - ``ibias``
+     - current input
+     - 10 uA into the pin, ramping with the supply
+   * - ``sha0``, ``sha1``, ``sha2``
+     - CMOS inputs
+     - shaper current code, static
+   * - ``vdd_pre``
+     - supply
+     - the input device and its 50 pF of decoupling
+   * - ``vdd``
+     - supply
+     - every other block
+   * - ``vss``
+     - ground
+     - one path
+
+The channel has no logic. The shaper code drives switches in the bias bank
+directly, so no logic bench or digital flow applies.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - supply ``vdd`` and ``vdd_pre``
+     - 1.08 to 1.32 V, each through its own bond wires and rail
+   * - temperature
+     - -20 to 70 C
+   * - detector capacitance
+     - 5 to 20 pF, with 10 Ohm of strip resistance per pF
+   * - strip leakage
+     - 0 to 5 uA, DC
+   * - charge
+     - 0.25 to 4 MIP (1 MIP is 24,000 e)
+   * - ``vcon``
+     - ``vdd`` less 0.25 V
+   * - ``ibias``
+     - 10 uA
+   * - hold load
+     - the internal 1 pF
+
+Every figure below is taken at one of three corners: tt (typical process,
+1.2 V, 27 C), ss_cold (slow process with wcs passives, 1.08 V, -20 C) and
+ff_hot (fast process with bcs passives, 1.32 V, 70 C). Every bench feeds the
+channel through the board's supply network with 127 other channels drawing
+copies of this channel's currents from the shared on-chip rails.
+
+Specification
+-------------
+
+The table is written by ``python3 tools/results_table.py build/signoff/gyrstrip
+doc/datasheet.rst`` from the report of the ``signoff run
+signoff/gyrstrip.toml`` of the CI run named under Runs. Each corner column
+gives the worst value there, or the range over the row's conditions (Cdet
+5, 10 and 20 pF, leakage 0, 0.1, 1 and 5 uA, supply ramps of 1, 10 and
+100 us, as the row names them). The source column says where the figure
+comes from. Every transistor row simulates the drawn core from its
+extracted layout (capacitance only) and the shaper, buffer and bias bank
+from their schematics with junction areas and estimated wire loads. Stretch
+rows gate nothing. The last three rows judge the model.
+
+.. results begin
+
+(written from the CI run)
+
+.. results end
+
+The mismatch row is the share of 40 fixed-seed samples at ss_cold that
+hold the gain at 5 and 20 pF and keep ``pre`` within 60 mV of VCON at
+5 uA. Power is read at the channel's own pins. The phase margins are the
+lower of two runs, with the other channels on the shared rail moving with
+this one and held still.
+
+The specification asks that C1/gm_MC3 stays well above 2 Cfp/gm_MC1. In the
+APVD_DC chip the pair discharges Cf, so that rule compares the slow loop
+with the preamplifier's decay. Here the MOS resistor discharges Cf, and the
+same intent reads as the slow loop's time constant C1/(Gm1 gm3 Rf) being at
+least four times Rf Cf, which the row ``loop_separation`` holds. Both
+ratios, from the parameters that the model bench fits at 5 uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio
+     - tt
+     - ss_cold
+     - ff_hot
+   * - C1/(Gm1 gm3 Rf) over Rf Cf (``loop_separation``)
+     - see table
+     - see table
+     - see table
+   * - C1/gm3 over 2 Cf/Gm1 (the APVD_DC form)
+     - RATIO_TT
+     - RATIO_SS
+     - RATIO_FF
+
+The APVD_DC form stays below 1. With the pair no longer discharging Cf,
+its 2 Cf/Gm1 term is no time constant of this loop, and the first ratio is
+the one that sets stability.
+
+Curves
+------
+
+Every curve names its run in its corner. They are drawn by ``make
+datasheet-plots RUN=... RUN_NAME=...`` (``doc/plots.py``) from the CI run
+named under Runs, on the transistors with the core extracted, except where
+a curve is marked as the model's.
+
+.. image:: pulse.png
+
+The 1 MIP pulse at 5, 10 and 20 pF. A larger detector slows the
+preamplifier's rise, which delays and lowers the peak.
+
+.. image:: enc_cdet.png
+
+ENC against detector capacitance, from the transistors (the noise bench at
+10 pF and the ``model_noise`` bench at 5, 10 and 20 pF) and from the model
+(dashed). The model's record from 2 to 30 pF is in the records.
+
+.. image:: linearity.png
+
+Peak against charge at 0 and 5 uA, and the deviation from a straight line
+fitted from 0.25 to 3 MIP.
+
+.. image:: baseline.png
+
+``out`` through a 0 to 5 uA leakage step with a 10 ns edge. The fast sink
+takes the step and the slow loop hands it over to MC3.
+
+.. image:: startup.png
+
+``out`` after a 10 us supply ramp, at 0 and 5 uA.
+
+.. image:: loop_gain.png
+
+Loop gain of the preamplifier and of the compensation by Tian's method,
+at 5 and 20 pF with 0 and 5 uA.
+
+Behavioural model
+-----------------
+
+``model/gyrstrip.va`` models the channel from ``in`` to ``out`` in ten
+state equations, with its noise. The model and its parameter fit are
+described in the model document. Its agreement at the three corners is in
+the table above (``model_agreement`` and ``model_noise_agreement``), and the
+records too long for CI (a slow leakage ramp, pile-up from random hits,
+linearity from 0.1 to 6 MIP and ENC from 2 to 30 pF) were run on it with
+``make records``.
+
+Departures from the 5 V original
+--------------------------------
+
+Cascode headroom
+   At 1.08 V a stacked cascode of the 5 V design has no room. The
+   preamplifier uses low-voltage cascodes whose gates sit a resistor drop
+   from their diodes, long-channel devices wherever headroom is short
+   (their threshold is about 0.2 V for NMOS and 0.36 V for PMOS at 10 um,
+   far below the short-channel ones) and a VCON referred to the supply,
+   0.25 V below ``vdd``. The input node then follows the supply, and the
+   feedback resistor's DC current always flows into the input, where the
+   sink can take it, at every corner.
+
+Input bulk rail
+   The source and bulk of the input device sit on ``vdd_pre``, a rail of
+   their own, as in the cure for the oscillation through the supply
+   impedance in the APVD_DC chip (Section 4). The input device's large
+   transconductance then sees no supply noise of the other blocks.
+
+Split supply paths
+   ``vdd_pre`` and ``vdd`` run through separate bond wires and rails and meet
+   only on the board, so the shaper's and buffer's currents do not modulate
+   the input device's source.
+
+Supply-impedance bench
+   The 5 V chip was cured with measurements on its board. Here every bench
+   builds the supply network of that paper's simulation model instead:
+   board decoupling, bond wires, 0.2 Ohm of shared rail carrying 127 copies
+   of this channel's currents and 1 Ohm of private rail. The preamplifier's
+   loop gain is judged with the copies moving and held still.
+
+Fast path and start-up device
+   The original's leakage changed slowly, so its slow loop alone could
+   follow it. Here a leakage step of 5 uA would park tens of pC on the input
+   before the slow loop moved, so a fast sink beyond a 160 mV edge takes the
+   step within a microsecond, lagged so that its own loop through the
+   preamplifier keeps 60 degrees. A start-up PMOS from ``pre`` to ``in``
+   charges the input at power-up with no leakage, and a timer shorts the
+   preamplifier's gate filters for the first 20 us after power-up. Neither
+   has a counterpart in the original.
+
+The design's other departures from its plan, such as the shaper's poly
+feedback resistor, are listed with their reasons in the departures document.
+
+Open items
+----------
+
+Each open item is listed in ``signoff/pending`` with its reason and stays
+printed by CI:
+
+OPEN_ITEMS
+
+Runs
+----
+
+RUNS
