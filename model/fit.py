@@ -37,7 +37,8 @@ LOAD_CAPACITANCE = 1e-12
 # 30-year time constant takes the compensation's place and sinks the Rf
 # current, so that nothing else moves below a few hertz. A plain source
 # sinks the leakage, because a servo stiff enough for 5 uA lost the
-# operating point at tt.
+# operating point at tt. The servo holds pre where the pair rests, since at
+# ff_hot the 26 mV between that and VCON moved the pulse by 2 %.
 # At ss_cold the open-loop gain falls steeply with the supply, which is why
 # the blocks see the board and the 127 other channels here too.
 CORE_DECK = """gyrstrip model fit, preamplifier and shaper
@@ -55,7 +56,8 @@ Vcomp_bias icomp vss 0
 Iq 0 qnode DC 0 AC 0
 Iswing 0 xshaper.g DC 0
 
-Eservo servo_in 0 vcon pre 1
+Bservo_target servo_target 0 V=v(vcon)+{offset}
+Eservo servo_in 0 servo_target pre 1
 Rservo servo_in servo 1G
 Cservo servo 0 1
 Gservo in 0 servo 0 100u
@@ -500,13 +502,18 @@ def model_card(parameters):
 
 
 def fit(folder, header, netlist, corner):
-    run_ngspice(folder, "core.sp", CORE_DECK.format(header=header, netlist=netlist, root=ROOT, cdet=CDET, ileak=ILEAK))
+    core = {"header": header, "netlist": netlist, "root": ROOT, "cdet": CDET, "ileak": ILEAK}
+    run_ngspice(folder, "core.sp", CORE_DECK.format(offset=0, **core))
     parameters = fit_preamp(folder, corner)
     vcon, vin = parameters["vcon"], parameters["vin0"]
     run_ngspice(folder, "comp.sp", COMP_DECK.format(
         header=header, netlist=netlist, vcon=vcon, vin=vin, step_low=vcon - 0.3,
         pair_low=vcon - 0.12, pair_high=vcon + 0.2, fast_low=vcon - 0.4, boost_c1=0.9))
     parameters = fit_comp(folder, corner, parameters)
+
+    # the preamplifier again, with pre where the pair holds it
+    run_ngspice(folder, "core.sp", CORE_DECK.format(offset=parameters["voff"], **core))
+    parameters.update(fit_preamp(folder, corner))
     parameters["cl"] = LOAD_CAPACITANCE
     return parameters
 

@@ -86,6 +86,20 @@ The followers, the fast pair and the rectifier sit next to each other because th
 
 ![gyr_preamp and gyr_comp layout](doc/gyr_core_layout.png)
 
+## Views
+
+| view | where | how it is made |
+|---|---|---|
+| SPICE netlists | `cells/*.spice`, one subcircuit per block | written by hand |
+| layout of the core | `layout/gyr_preamp.py`, `layout/gyr_comp.py` | `make gds` writes `build/gds/*.gds` (never committed) |
+| extracted netlists | `build/signoff/gyr_core/cells/*/` and `build/signoff/gyrstrip/netlists/` | written by `signoff run` (Magic, capacitance only), which simulates them |
+| Verilog-A model | `model/gyrstrip.va`, fitted by `model/fit.py` | `make model` compiles it with OpenVAF into `build/model/gyrstrip.osdi`; the `model` bench writes the fitted card `model_card.spice` in its run folder |
+| datasheet | `doc/datasheet.rst` with its curves in `doc/*.png` | `make datasheet-plots RUN=... RUN_NAME=...` draws the curves and `python3 tools/results_table.py RUN doc/datasheet.rst` its table, from one `signoff run` |
+
+The channel has no logic. The shaper code `sha[2:0]` is a static pin that drives switches in the bias bank directly, so no logic bench, reset test or digital flow applies.
+
+The model describes the channel from `in` to `out` with its noise, and `doc/model.rst` gives its equations and the fit. Its records too long for CI run with `make records` and are written to `doc/records.rst`.
+
 ## Commands
 
 Simulate the whole channel at tt (sensor, supply network with 127 copied channels, bias bank, 1 MIP on 5 uA at 10 pF, 30 us after power-up) and print its figures:
@@ -109,7 +123,7 @@ Run the shortest bench of every block at the crossings of the corner ranges (ss 
 
 ## Tools
 
-The project needs `signoff` (the sign-off command installed on the design machines), ngspice with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with its Python module in `$PYTHON_EXE` (the layout scripts load the kit's PCells), Magic and Netgen (signoff extracts and compares the drawn cells with them), Python 3 and pytest. `signoff` judges every row of the specification at the three corners from the benches in `benches/`, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
+The project needs `signoff` (the sign-off command installed on the design machines), ngspice with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with its Python module in `$PYTHON_EXE` (the layout scripts load the kit's PCells), Magic and Netgen (signoff extracts and compares the drawn cells with them), OpenVAF (`make model` compiles the Verilog-A model with it), Python 3 with pytest, numpy and matplotlib. `signoff` judges every row of the specification at the three corners from the benches in `benches/`, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
@@ -122,4 +136,5 @@ The project needs `signoff` (the sign-off command installed on the design machin
 | `tests/` | pytest tests of that code, and the planted faults |
 | `layout/` | the KLayout scripts that draw the core's cells, their wiring helpers and the layout picture |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | the design review table (`design_review.rst`), the design failure notes and the departures from the architecture and the crossing runs (`crossings.rst`) |
+| `model/` | the Verilog-A model, its parameter fit (`fit.py`, bench `model`), its noise bench (`noise.py`, bench `model_noise`) and its records |
+| `doc/` | the datasheet, the model's equations, the records, the design review table (`design_review.rst`), the design failure notes, the departures from the architecture, the crossing runs (`crossings.rst`) and the curves |
