@@ -221,7 +221,7 @@ at 5 and 20 pF with 0 and 5 uA.
 Behavioural model
 -----------------
 
-``model/gyrstrip.va`` models the channel from ``in`` to ``out`` in ten
+``model/gyrstrip.va`` models the channel from ``in`` to ``out`` in seven
 state equations, with its noise. The model and its parameter fit are
 described in the model document. Its agreement at the three corners is in
 the table above (``model_agreement`` and ``model_noise_agreement``), and the

@@ -2,7 +2,7 @@ Behavioural model
 =================
 
 ``model/gyrstrip.va`` describes one channel from the strip input to the hold
-node in ten state equations. A user simulates it in place of the transistor
+node in seven state equations. A user simulates it in place of the transistor
 channel, for example 128 of them on a strip sensor, and the project runs its
 long records on it (see the records). OpenVAF compiles it (``make model``
 writes ``build/model/gyrstrip.osdi``), and ngspice loads it with ``osdi`` in
@@ -34,7 +34,10 @@ compensation:
    C_L\,\dot V_{pre} + g_{m1}\,x + \frac{g_{m1}}{A_0}\,(V_{pre} - V_{CON}) = C_f\,(\dot V_{in} - \dot V_{pre}) + \frac{V_{in} - V_{pre}}{R_f}
 
 :math:`C_L` is fixed at 1 pF and only scales :math:`g_{m1}`, since the fit
-gives the gain-bandwidth product :math:`g_{m1}/C_L`.
+gives the gain-bandwidth product :math:`g_{m1}/C_L`. ``pre`` stays between
+its rails :math:`V_{low}` and :math:`V_{high}`, where a conductance of
+:math:`100\,g_{m1}` takes over beyond a knee of 10 mV, so a leakage step
+parks ``pre`` on its low rail and moves ``in`` instead, as the circuit does.
 
 The compensation integrates the slow pair's current on C1. Its state is the
 logarithm of the sink current :math:`u = \ln(I_3 / 1\,\mu A)`, because the
@@ -50,7 +53,8 @@ device in weak and moderate inversion:
    I_{pair} = I_{tail} \tanh\frac{G_{m1}\,(V_{CON} + V_{off} - V_{pre})}{I_{tail}}
 
 The fast path conducts beyond its edge :math:`V_{edge}` below VCON, with a
-smooth knee of width :math:`w`. A share :math:`f_{direct}` acts at once and
+smooth knee of width :math:`w`, and its current levels off at
+:math:`I_{fast,max}` (about 10 uA at tt). A share :math:`f_{direct}` acts at once and
 the rest through the lag of the rectifier's low-pass. The booster feeds C1
 with a share of the unlagged drive, and the discharge takes C1 down once
 ``pre`` sits :math:`V_{dis}` above VCON:
@@ -59,9 +63,11 @@ with a share of the unlagged drive, and the discharge takes C1 down once
 
    s = w \ln\left(1 + e^{(V_{CON} - V_{pre} - V_{edge})/w}\right)
 
-   \tau_{fast}\,\dot\ell + \ell = s
+   I_{lim} = \frac{g_{fast}\,s}{\left(1 + (g_{fast}\,s / I_{fast,max})^4\right)^{1/4}}
 
-   I_{fast} = g_{fast}\,(f_{direct}\,s + (1 - f_{direct})\,\ell), \qquad I_{boost} = k_{boost}\,g_{fast}\,s
+   \tau_{fast}\,\dot\ell + \ell = I_{lim}
+
+   I_{fast} = f_{direct}\,I_{lim} + (1 - f_{direct})\,\ell, \qquad I_{boost} = k_{boost}\,I_{lim}
 
    I_{dis} = \tfrac12 I_{dis,max} \left(1 + \tanh\frac{V_{pre} - V_{CON} - V_{dis}}{w_{dis}}\right)
 
@@ -138,6 +144,10 @@ its layout, and reads the parameters from two block benches:
      - the same run
      - the band-pass fitted to ``sh`` over ``pre`` from 100 kHz to 50 MHz,
        and the buffer's gain at 1 MHz
+   * - :math:`V_{low}`, :math:`V_{high}`
+     - the same board with the servo off, a DC current of -1.5 to 1.5 uA
+       into the strip
+     - the lowest and highest ``pre``
    * - :math:`a_2`, :math:`a_3`
      - the same board, a DC current into the shaper's input node
      - out against the linear swing, up to 0.33 V at the shaper (about 5 MIP)
@@ -154,10 +164,10 @@ its layout, and reads the parameters from two block benches:
    * - :math:`V_3`, :math:`R_3`, :math:`n_3`
      - the same, C1 swept with ``pre`` at VCON
      - least squares of the gate voltage from 30 nA to 6 uA
-   * - :math:`g_{fast}`, :math:`V_{edge}`, :math:`k_{boost}`
-     - the same, ``pre`` swept down with C1 at 0 V and at 0.9 V
-     - a line through 1 to 8 uA of fast sink current, and the current into
-       C1 80 mV beyond the edge
+   * - :math:`g_{fast}`, :math:`V_{edge}`, :math:`I_{fast,max}`, :math:`k_{boost}`
+     - the same, ``pre`` swept down to 20 mV with C1 at 0 V and at 0.9 V
+     - the largest sink current, a line through the sink current from 1 uA
+       to 60 % of it, and the current into C1 150 mV beyond the edge
    * - :math:`f_{direct}`, :math:`\tau_{fast}`
      - the same, ``pre`` stepped 0.3 V below VCON
      - the share of the sink current 0.2 us after the step, and the time to

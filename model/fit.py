@@ -85,6 +85,10 @@ wrdata core_noise.dat onoise_spectrum
 * static swing of shaper and buffer, driven through the shaper's feedback resistor
 dc iswing 0.4u -2u -10n
 wrdata core_swing.dat v(sh) v(out)
+* output rails of the preamplifier, with the servo off
+alter gservo gain=0
+dc iq -1.5u 1.5u 20n
+wrdata core_rails.dat v(pre)
 .endc
 .end
 """
@@ -115,10 +119,10 @@ alter vpre dc={vcon}
 dc vc1 0 1.1 2m
 wrdata comp_sink.dat i(visink) i(vc1)
 alter vc1 dc=0
-dc vpre {vcon} {fast_low} -2m
+dc vpre {vcon} {fast_low} -5m
 wrdata comp_fast.dat i(visink) i(vc1)
 alter vc1 dc={boost_c1}
-dc vpre {vcon} {fast_low} -2m
+dc vpre {vcon} {fast_low} -5m
 wrdata comp_boost.dat i(visink) i(vc1)
 alter vc1 dc=0
 tran 10n 31u
@@ -379,6 +383,13 @@ def fit_preamp(folder, corner):
     (a2, a3), *_ = numpy.linalg.lstsq(basis, excess[used], rcond=None)
     parameters["sh_a2"], parameters["sh_a3"] = float(a2), float(a3)
 
+    # output rails of the preamplifier
+    rails = columns(os.path.join(folder, "core_rails.dat"), ["i-sweep", "v(pre)"])
+    parameters["pre_low"] = float(numpy.min(rails["v(pre)"]))
+    parameters["pre_high"] = float(numpy.max(rails["v(pre)"]))
+    if parameters["pre_high"] - parameters["pre_low"] < 0.6:
+        raise MeasureError("the rail sweep does not take pre from rail to rail")
+
     # series noise at the input from the spectrum at pre, less the feedback resistor's share
     noise = read_table(os.path.join(folder, "core_noise.dat"), ["frequency", "onoise_spectrum"])
     noise_frequency = numpy.array(noise["frequency"])
@@ -453,9 +464,10 @@ def fit_comp(folder, corner, parameters):
     fast = columns(os.path.join(folder, "comp_fast.dat"), ["v-sweep", "i(visink)", "i(vc1)"])
     drive = vcon - fast["v-sweep"]
     current = -fast["i(visink)"]
-    used = (current > 1e-6) & (current < 8e-6)
+    parameters["ifast_max"] = float(numpy.max(current))
+    used = (current > 1e-6) & (current < 0.6 * parameters["ifast_max"])
     if numpy.count_nonzero(used) < 5:
-        raise MeasureError("the fast sink sweep reaches too few points between 1 and 8 uA")
+        raise MeasureError("the fast sink sweep has too few points on its straight part")
     gfast, intercept = numpy.polyfit(drive[used], current[used], 1)
     parameters["gfast"] = float(gfast)
     parameters["vedge"] = float(-intercept / gfast)
@@ -463,7 +475,7 @@ def fit_comp(folder, corner, parameters):
     # booster onto C1, with C1 above the level where its floor acts
     boost = columns(os.path.join(folder, "comp_boost.dat"), ["v-sweep", "i(visink)", "i(vc1)"])
     drive = vcon - boost["v-sweep"]
-    pick = int(numpy.argmin(abs(drive - (parameters["vedge"] + 0.08))))
+    pick = int(numpy.argmin(abs(drive - (parameters["vedge"] + 0.15))))
     soft = drive[pick] - parameters["vedge"]
     extra = boost["i(vc1)"][pick] - itail
     parameters["kboost"] = float(max(extra / (gfast * soft), 0.0))
@@ -508,7 +520,7 @@ def fit(folder, header, netlist, corner):
     vcon, vin = parameters["vcon"], parameters["vin0"]
     run_ngspice(folder, "comp.sp", COMP_DECK.format(
         header=header, netlist=netlist, vcon=vcon, vin=vin, step_low=vcon - 0.3,
-        pair_low=vcon - 0.12, pair_high=vcon + 0.2, fast_low=vcon - 0.4, boost_c1=0.9))
+        pair_low=vcon - 0.12, pair_high=vcon + 0.2, fast_low=0.02, boost_c1=0.9))
     parameters = fit_comp(folder, corner, parameters)
 
     # the preamplifier again, with pre where the pair holds it

@@ -11,7 +11,7 @@ module gyrstrip(in, out, vss);
     electrical fold;    // input device current over gm1, after the cascode pole
     electrical pre;     // preamplifier output
     electrical sink;    // ln(MC3 current / 1 uA)
-    electrical lag;     // lagged drive of the fast sink
+    electrical lag;     // lagged fast sink current, in uA
     electrical rate;    // shaper, tau_sh times the rate of sh
     electrical sh;      // shaper output
 
@@ -26,6 +26,9 @@ module gyrstrip(in, out, vss);
     parameter real vin0 = 0.8;
     parameter real vcon = 0.95;
     parameter real gfollow = 0.9;
+    parameter real pre_low = 0.05;
+    parameter real pre_high = 1.15;
+    parameter real wrail = 10m from (0:inf);
 
     // shaper and output follower
     parameter real ksh = 15;
@@ -44,7 +47,8 @@ module gyrstrip(in, out, vss);
     parameter real v3 = 0.5;
     parameter real r3 = 30k from [0:inf);
     parameter real n3 = 1.4 from (0:inf);
-    parameter real gfast = 50u from [0:inf);
+    parameter real gfast = 20u from [0:inf);
+    parameter real ifast_max = 10u from (0:inf);
     parameter real vedge = 0.15;
     parameter real wedge = 5m from (0:inf);
     parameter real fdirect = 0.25 from [0:1];
@@ -59,7 +63,7 @@ module gyrstrip(in, out, vss);
     parameter real kv_flicker = 1e-12 from [0:inf);
     parameter real rf_noise = 1 from [0:inf);
 
-    real vt, i3, gw3, vgate, drive, soft, ifast, ipair, iboost, idischarge;
+    real vt, i3, gw3, vgate, drive, soft, full, limited, ifast, ipair, iboost, idischarge, rail;
 
     analog begin
         vt = $vt;
@@ -72,11 +76,13 @@ module gyrstrip(in, out, vss);
         // fast path beyond its edge
         drive = vcon - V(pre) - vedge;
         soft = wedge * ln(1 + limexp(drive / wedge));
-        ifast = gfast * (fdirect * soft + (1 - fdirect) * V(lag));
+        full = gfast * soft;
+        limited = full / pow(1 + pow(full / ifast_max, 4), 0.25);
+        ifast = fdirect * limited + (1 - fdirect) * 1u * V(lag);
 
         // slow pair, booster and discharge onto C1
         ipair = itail * tanh(gm_pair * (vcon + voff - V(pre)) / itail);
-        iboost = kboost * gfast * soft;
+        iboost = kboost * limited;
         idischarge = idis * 0.5 * (1 + tanh((V(pre) - vcon - vdis) / wdis));
 
         // input node
@@ -84,15 +90,17 @@ module gyrstrip(in, out, vss);
         I(in, pre) <+ cf * ddt(V(in, pre)) + V(in, pre) / rf;
         I(in, vss) <+ i3 + ifast;
 
-        // folding node, then the preamplifier output
+        // folding node, then the preamplifier output between its rails
+        rail = wrail * (ln(1 + limexp((V(pre, vss) - pre_high) / wrail)) - ln(1 + limexp((pre_low - V(pre, vss)) / wrail)));
         I(fold) <+ tau_fold * ddt(V(fold)) + V(fold) - (V(in, vss) - vin0);
-        I(pre, vss) <+ gm1 * V(fold) + (V(pre, vss) - vcon) * gm1 / a0 + cl * ddt(V(pre, vss));
+        I(pre, vss) <+ gm1 * V(fold) + (V(pre, vss) - vcon) * gm1 / a0 + cl * ddt(V(pre, vss)) + 100 * gm1 * rail;
 
-        // C1 integrates the pair current
-        I(sink) <+ c1 * ddt(vgate) - ipair - iboost + idischarge;
+        // C1 integrates the pair current. The 1 pA leak keeps the operating
+        // point's matrix regular and moves pre by a few microvolts.
+        I(sink) <+ c1 * ddt(vgate) - ipair - iboost + idischarge + 1p * V(sink);
 
         // fast sink lag
-        I(lag) <+ tau_fast * ddt(V(lag)) + V(lag) - soft;
+        I(lag) <+ tau_fast * ddt(V(lag)) + V(lag) - limited / 1u;
 
         // shaper band-pass, each line with a unit conductance
         I(sh) <+ tau_sh * ddt(V(sh)) - V(rate);

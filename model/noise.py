@@ -24,6 +24,7 @@ CASES = [(cdet, ileak) for cdet in ("5p", "10p", "20p") for ileak in ("0", "1u")
 
 MODEL_DECK = """gyrstrip model noise
 .temp {temp}
+.options method=gear reltol=1e-4
 .include {root}/benches/sensor.inc
 .param qmip=3.8452e-15 leak_noise=1
 {card}
