@@ -6,7 +6,7 @@ BENCH ?= channel
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: sim bench test pytest signoff pending lock rail-check crossings crossing-runs clean gds plot model datasheet-plots
+.PHONY: sim bench test pytest signoff pending lock rail-check crossings crossing-runs clean gds plot model datasheet-plots records
 
 # the whole channel at tt, with its figures
 sim:
@@ -85,3 +85,17 @@ lock:
 
 clean:
 	rm -rf build
+
+# Records too long for CI, on the model fitted at tt (and at ss_cold and
+# ff_hot for the ENC record), into doc/records.rst. A fit that fails leaves
+# its log, and the records name it and fail at the end.
+RECORDS ?= build/records
+RECORD_CORNERS := tt ss_cold ff_hot
+
+records: model gds
+	@mkdir -p $(RECORDS)
+	$(MAKE) -j2 $(addprefix record-fit-,$(RECORD_CORNERS))
+	python3 model/records.py $(RECORDS)
+
+record-fit-%:
+	-signoff sim -j 1 --out $(RECORDS)/fit_$* signoff/gyrstrip.toml model --corner $* > $(RECORDS)/fit_$*.log 2>&1
