@@ -107,6 +107,10 @@ Run the shortest bench of every block at the crossings of the corner ranges (ss 
 
     make crossings
 
+Fit the behavioural model at tt, ss_cold and ff_hot, run the records that are too long for CI on it (a slow leakage ramp, pile-up from random hits, linearity up to 6 MIP and ENC against Cdet), and rewrite `doc/records.rst` with its figures. The fits take about 6 minutes and the records about 1.5 minutes. A failed fit or record is written down and makes the target fail:
+
+    make records
+
 ## Tools
 
 The project needs `signoff` (the sign-off command installed on the design machines), ngspice with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with its Python module in `$PYTHON_EXE` (the layout scripts load the kit's PCells), Magic and Netgen (signoff extracts and compares the drawn cells with them), Python 3 and pytest. `signoff` judges every row of the specification at the three corners from the benches in `benches/`, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
@@ -122,4 +126,4 @@ The project needs `signoff` (the sign-off command installed on the design machin
 | `tests/` | pytest tests of that code, and the planted faults |
 | `layout/` | the KLayout scripts that draw the core's cells, their wiring helpers and the layout picture |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | the design review table (`design_review.rst`), the design failure notes and the departures from the architecture and the crossing runs (`crossings.rst`) |
+| `doc/` | the design review table (`design_review.rst`), the design failure notes and the departures from the architecture, the crossing runs (`crossings.rst`) and the model records (`records.rst`) |
