@@ -55,6 +55,8 @@ xbias ibias sha0 sha1 sha2 ipre_n ipre_p icomp ish ibuf vdd vss gyr_bias
 Vcomp_bias icomp vss 0
 Iq 0 qnode DC 0 AC 0
 Iswing 0 xshaper.g DC 0
+Ihits 0 qnode PWL(0 0 2u 0 2.001u {{qmip/10n}} 2.01u {{qmip/10n}} 2.011u 0
++ 7u 0 7.001u {{4*qmip/10n}} 7.01u {{4*qmip/10n}} 7.011u 0)
 
 Bservo_target servo_target 0 V=v(vcon)+{offset}
 Eservo servo_in 0 servo_target pre 1
@@ -79,11 +81,24 @@ alter vbreak acmag=0
 alter iq acmag=1
 ac dec 20 10 1g
 wrdata core_closed.dat v(pre) v(pf) v(sh) v(out)
+* The strip's own noise stays out of the fit, because the model's users
+* bring their strip.
+alter @r.xsensor.r1[noisy]=0
+alter @r.xsensor.r2[noisy]=0
+alter @r.xsensor.r3[noisy]=0
+alter @r.xsensor.r4[noisy]=0
+alter @r.xsensor.r5[noisy]=0
 noise v(pre) iq dec 20 1k 100meg
 setplot previous
 wrdata core_noise.dat onoise_spectrum
+noise v(sh) iq dec 20 1k 100meg
+setplot previous
+wrdata core_noise_sh.dat onoise_spectrum
+* 1 and 4 MIP for the compression at the peak
+tran 1n 10u
+wrdata core_hits.dat v(out)
 * static swing of shaper and buffer, driven through the shaper's feedback resistor
-dc iswing 0.4u -2u -10n
+dc iswing 2u -2u -10n
 wrdata core_swing.dat v(sh) v(out)
 * output rails of the preamplifier, with the servo off
 alter gservo gain=0
@@ -131,7 +146,13 @@ wrdata comp_lag.dat i(visink)
 .end
 """
 
-# Channel bench stimulus on the model
+# The channel bench's stimulus (1 MIP on 5 uA at 10 pF), given to the model
+# and to the transistors alike. Both start from their operating point at no
+# leakage and take the 5 uA as a step, because the transistors' operating
+# point at 5 uA is no equilibrium. The hit comes 60 us later, once pre has
+# come back to its rest, which a hit 30 us after power-up did not wait for.
+HIT_TIME = 60e-6
+
 MODEL_DECK = """gyrstrip model, 1 MIP on 5 uA at 10 pF
 .temp {temp}
 .options method=gear reltol=1e-4
@@ -140,30 +161,52 @@ MODEL_DECK = """gyrstrip model, 1 MIP on 5 uA at 10 pF
 {card}
 
 xsensor in far 0 strip_sensor cdet={cdet}
-xleakage far 0 strip_leakage ileak={ileak} noise_copy=0
+Ileak 0 far PWL(0 0 0.5u 0 0.51u {ileak})
 Vq qnode far 0
-Iq 0 qnode PULSE(0 {{qmip/10n}} 30u 1n 1n 9n 1)
+Iq 0 qnode PULSE(0 {{qmip/10n}} 60u 1n 1n 9n 1)
 Nchannel in out 0 gyrstrip_fit
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vq)
-tran 1n 30.6u
-wrdata model.dat v(out) i(vq)
+save v(out) i(vq) v(nchannel#pre)
+tran 1n 60.6u 0 2n
+wrdata model.dat v(out) i(vq) v(nchannel#pre)
 .endc
 .end
 """
 
-# The channel bench itself, on the transistors
 CHANNEL_DECK = """gyrstrip channel, 1 MIP on 5 uA at 10 pF
 {header}
 .param cdet={cdet} ileak={ileak}
 {netlist}
 .include {root}/cells/gyr_core.spice
 .include {root}/cells/gyr_channel.spice
-{channel}
+.include {root}/benches/testbench.inc
+.param sensor_cdet={{cdet}} leak_step={{ileak}} leak_step_time=0.5u
+
+xchannel in out vcon ibias sha0 sha1 sha2 vdd_pre vdd vss gyr_channel
+Iq 0 qnode PULSE(0 {{qmip/10n}} 60u 1n 1n 9n 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) i(vq) v(xchannel.pre)
+tran 1n 60.6u 0 2n
+wrdata channel.dat v(out) i(vq) v(xchannel.pre)
+.endc
+.end
 """
+
+
+def settled_peak(folder, name, pre):
+    """1 MIP peak of a record whose pre has stopped moving before the hit."""
+    table = transient(folder, name, ("v(out)", "i(vq)", pre))
+    time, level = numpy.array(table["time"]), numpy.array(table[pre])
+    drift = abs(numpy.interp(HIT_TIME - 0.1e-6, time, level) - numpy.interp(HIT_TIME - 10e-6, time, level))
+    if drift > 5e-3:
+        raise MeasureError(f"{name}: pre still moves by {1e3 * drift:.3g} mV in the 10 us before the hit")
+    return single_hit(table)[1], drift
 
 
 class Corner:
@@ -380,8 +423,25 @@ def fit_preamp(folder, corner):
     if numpy.max(linear[used]) < 0.3:
         raise MeasureError("the swing sweep does not reach 0.3 V at the shaper")
     basis = numpy.stack([linear[used] ** 2, linear[used] ** 3], axis=1)
-    (a2, a3), *_ = numpy.linalg.lstsq(basis, excess[used], rcond=None)
-    parameters["sh_a2"], parameters["sh_a3"] = float(a2), float(a3)
+    (a2, _a3), *_ = numpy.linalg.lstsq(basis, excess[used], rcond=None)
+    parameters["sh_a2"] = float(a2)
+
+    # the shaper's swing ends where the buffer's output stops following
+    following = numpy.gradient(out, current) / slope > 0.2
+    parameters["sh_low"] = float(numpy.min(linear[following]))
+    parameters["sh_high"] = float(numpy.max(linear[following]))
+
+    # The cubic term is set by the hits instead, since the pulse compresses
+    # about twice as much at its peak as the static sweep shows.
+    hits = columns(os.path.join(folder, "core_hits.dat"), ["time", "v(out)"])
+    base = float(numpy.interp(1.9e-6, hits["time"], hits["v(out)"]))
+    one = float(numpy.max(hits["v(out)"][(hits["time"] > 2e-6) & (hits["time"] < 2.5e-6)])) - base
+    four = float(numpy.max(hits["v(out)"][(hits["time"] > 7e-6) & (hits["time"] < 7.5e-6)])) - base
+    if not 0.02 < one < 0.1 or four < 2 * one:
+        raise MeasureError(f"the 1 and 4 MIP hits read {one:.4g} and {four:.4g} V")
+    ratio = four / (4 * one)
+    swing = one / parameters["gbuf"]
+    parameters["sh_a3"] = float((ratio - 1 + a2 * swing * (ratio - 4)) / (swing ** 2 * (16 - ratio)))
 
     # output rails of the preamplifier
     rails = columns(os.path.join(folder, "core_rails.dat"), ["i-sweep", "v(pre)"])
@@ -403,6 +463,16 @@ def fit_preamp(folder, corner):
     solution, *_ = numpy.linalg.lstsq(basis, excess / density[band], rcond=None)
     parameters["sv_white"] = max(float(solution[0]), 0.0)
     parameters["kv_flicker"] = max(float(solution[1]), 0.0)
+
+    # shaper noise referred to pre, from the spectrum at sh less what pre brings
+    shaper_noise = read_table(os.path.join(folder, "core_noise_sh.dat"), ["frequency", "onoise_spectrum"])
+    if shaper_noise["frequency"] != noise["frequency"]:
+        raise MeasureError("the two noise runs were swept differently")
+    chain = closed["v(sh)"] / closed["v(pre)"]
+    gain = abs(numpy.interp(noise_frequency, frequency, chain.real) + 1j * numpy.interp(noise_frequency, frequency, chain.imag))
+    own = numpy.array(shaper_noise["onoise_spectrum"]) ** 2 / gain ** 2 - density
+    band = (noise_frequency >= 1e6) & (noise_frequency <= 20e6)
+    parameters["sv_shaper"] = max(float(numpy.median(own[band])), 0.0)
     return parameters
 
 
@@ -480,25 +550,45 @@ def fit_comp(folder, corner, parameters):
     extra = boost["i(vc1)"][pick] - itail
     parameters["kboost"] = float(max(extra / (gfast * soft), 0.0))
 
-    # share and lag of the fast sink after a step below the edge at 1 us
+    # share and lag of the fast sink after a step below the edge at 1 us.
+    # The lagged part follows the rectifier's gate through its low-pass, so
+    # its current moves as the exponential of a lagged logarithm.
     lag = columns(os.path.join(folder, "comp_lag.dat"), ["time", "i(visink)"])
     time, current = lag["time"], -lag["i(visink)"]
-    final = current[-1]
-    early = numpy.interp(1.2e-6, time, current)
-    fdirect = min(max(early / final, 0.0), 1.0)
-    target = early + (final - early) * (1 - math.exp(-1))
-    after = (time > 1.2e-6) & (current >= target)
-    if not numpy.any(after) or final <= 0:
+    final = float(current[-1])
+    if final <= 1e-7:
         raise MeasureError("the fast sink does not rise after the step")
-    parameters["fdirect"] = float(fdirect)
-    parameters["tau_fast"] = float(time[numpy.argmax(after)] - 1.01e-6)
+    fdirect = min(max(float(numpy.interp(1.2e-6, time, current)) / final, 0.0), 1.0)
+    after = time > 1.01e-6
+    elapsed, measured = time[after] - 1.01e-6, current[after]
+
+    def lag_cost(point):
+        tau, floor = math.exp(point[0]), math.exp(point[1])
+        lagged = final * (floor / final) ** numpy.exp(-elapsed / tau)
+        model = fdirect * final + (1 - fdirect) * lagged
+        return float(numpy.mean((model - measured) ** 2)) / final ** 2
+
+    point, _ = nelder_mead(lag_cost, [math.log(3e-6), math.log(1e-9)], [0.5, 1.0], iterations=300)
+    parameters["fdirect"] = fdirect
+    parameters["tau_fast"], parameters["ifast_floor"] = math.exp(point[0]), math.exp(point[1])
     return parameters
 
 
-def loop_figures(parameters, corner):
-    """Separation of the slow loop from the preamplifier at 5 uA, in the two forms of the plan."""
+def sink_gm(folder, current):
+    """Transconductance of the transistor sink at a current, from the C1 sweep."""
+    sink = columns(os.path.join(folder, "comp_sink.dat"), ["v-sweep", "i(visink)", "i(vc1)"])
+    gate, flowing = sink["v-sweep"], -sink["i(visink)"]
+    slope = numpy.gradient(flowing, gate)
+    if not flowing[0] < current < flowing[-1]:
+        raise MeasureError(f"the sink sweep does not reach {current:.3g} A")
+    return float(numpy.interp(current, flowing, slope))
+
+
+def loop_figures(parameters, folder):
+    """Separation of the slow loop from the preamplifier at 5 uA, in the form that the
+    project gates and in the form of the specification."""
     sink = ILEAK + (parameters["vcon"] - parameters["vin0"]) / parameters["rf"]
-    gm3 = 1 / (parameters["r3"] + parameters["n3"] * corner.thermal / sink)
+    gm3 = sink_gm(folder, sink)
     slow = parameters["c1"] / (parameters["gm_pair"] * gm3 * parameters["rf"])
     decay = parameters["rf"] * parameters["cf"]
     return {
@@ -536,22 +626,13 @@ def model_peak(folder, parameters, corner):
         handle.write(f"* gyrstrip model card fitted at {corner.name}, written by model/fit.py\n{card}\n")
     run_ngspice(folder, "model.sp", MODEL_DECK.format(temp=corner.temp, root=ROOT, card=card, cdet=CDET, ileak=ILEAK),
                 osdi=[OSDI])
-    return single_hit(transient(folder, "model.dat"))[1]
+    return settled_peak(folder, "model.dat", "v(nchannel#pre)")
 
 
 def transistor_peak(folder, header, netlist):
-    with open(os.path.join(ROOT, "benches", "channel.sp")) as handle:
-        lines = handle.read().splitlines()
-    body = []
-    for line in lines[1:]:
-        if line.lower().startswith(".include ../cells/"):
-            continue
-        if line.lower().startswith(".include "):
-            line = f".include {ROOT}/benches/{line.split()[1]}"
-        body.append(line)
     run_ngspice(folder, "channel.sp", CHANNEL_DECK.format(header=header, netlist=netlist, root=ROOT, cdet=CDET,
-                                                         ileak=ILEAK, channel="\n".join(body)))
-    return single_hit(transient(folder, "channel.dat"))[1]
+                                                         ileak=ILEAK))
+    return settled_peak(folder, "channel.dat", "v(xchannel.pre)")
 
 
 def main():
@@ -565,17 +646,20 @@ def main():
             raise MeasureError(f"{OSDI} is missing; make model builds it")
         corner = Corner()
         parameters = fit(folder, header, netlist, corner)
-        model = model_peak(folder, parameters, corner)
-        transistors = transistor_peak(folder, header, netlist)
+        figures = loop_figures(parameters, folder)
+        model, model_drift = model_peak(folder, parameters, corner)
+        transistors, transistor_drift = transistor_peak(folder, header, netlist)
     except (MeasureError, OSError, KeyError, ValueError, IndexError, numpy.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for key, value in sorted(parameters.items()):
         print(f"fit_{key} = {value:.6g}")
-    for key, value in loop_figures(parameters, corner).items():
+    for key, value in figures.items():
         print(f"{key} = {value:.5g}")
     print(f"model_peak_mv = {1e3 * model:.5g}")
     print(f"transistor_peak_mv = {1e3 * transistors:.5g}")
+    print(f"model_pre_drift_mv = {1e3 * model_drift:.3g}")
+    print(f"transistor_pre_drift_mv = {1e3 * transistor_drift:.3g}")
     print(f"peak_error_pct = {100 * abs(model - transistors) / transistors:.4g}")
     return 0
 

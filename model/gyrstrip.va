@@ -11,9 +11,10 @@ module gyrstrip(in, out, vss);
     electrical fold;    // input device current over gm1, after the cascode pole
     electrical pre;     // preamplifier output
     electrical sink;    // ln(MC3 current / 1 uA)
-    electrical lag;     // lagged fast sink current, in uA
+    electrical lag;     // ln of the lagged fast sink current over 1 uA
     electrical rate;    // shaper, tau_sh times the rate of sh
     electrical sh;      // shaper output
+    electrical noise_sh;  // shaper noise, referred to pre
 
     // preamplifier
     parameter real gm1 = 6m from (0:inf);
@@ -36,6 +37,8 @@ module gyrstrip(in, out, vss);
     parameter real q_sh = 0.5 from (0:inf);
     parameter real gbuf = 0.85;
     parameter real sh_a2 = 0;
+    parameter real sh_low = -0.3;
+    parameter real sh_high = 0.6;
     parameter real sh_a3 = 0;
     parameter real vout0 = 0.45;
 
@@ -53,6 +56,7 @@ module gyrstrip(in, out, vss);
     parameter real wedge = 5m from (0:inf);
     parameter real fdirect = 0.25 from [0:1];
     parameter real tau_fast = 3.2u from (0:inf);
+    parameter real ifast_floor = 5n from (0:inf);
     parameter real kboost = 0.35 from [0:inf);
     parameter real idis = 0 from [0:inf);
     parameter real vdis = 0.095;
@@ -62,8 +66,9 @@ module gyrstrip(in, out, vss);
     parameter real sv_white = 1e-18 from [0:inf);
     parameter real kv_flicker = 1e-12 from [0:inf);
     parameter real rf_noise = 1 from [0:inf);
+    parameter real sv_shaper = 0 from [0:inf);
 
-    real vt, i3, gw3, vgate, drive, soft, full, limited, ifast, ipair, iboost, idischarge, rail;
+    real vt, i3, gw3, vgate, drive, soft, full, limited, ifast, ipair, iboost, idischarge, rail, swing;
 
     analog begin
         vt = $vt;
@@ -78,7 +83,7 @@ module gyrstrip(in, out, vss);
         soft = wedge * ln(1 + limexp(drive / wedge));
         full = gfast * soft;
         limited = full / pow(1 + pow(full / ifast_max, 4), 0.25);
-        ifast = fdirect * limited + (1 - fdirect) * 1u * V(lag);
+        ifast = fdirect * limited + (1 - fdirect) * 1u * limexp(V(lag));
 
         // slow pair, booster and discharge onto C1
         ipair = itail * tanh(gm_pair * (vcon + voff - V(pre)) / itail);
@@ -99,19 +104,23 @@ module gyrstrip(in, out, vss);
         // point's matrix regular and moves pre by a few microvolts.
         I(sink) <+ c1 * ddt(vgate) - ipair - iboost + idischarge + 1p * V(sink);
 
-        // fast sink lag
-        I(lag) <+ tau_fast * ddt(V(lag)) + V(lag) - limited / 1u;
+        // The lagged sink copies the rectifier's gate voltage through a
+        // low-pass, so its current lags in the log domain, from a floor.
+        I(lag) <+ tau_fast * ddt(V(lag)) + V(lag) - ln((limited + ifast_floor) / 1u);
 
         // shaper band-pass, each line with a unit conductance
         I(sh) <+ tau_sh * ddt(V(sh)) - V(rate);
-        I(rate) <+ tau_sh * ddt(V(rate) + ksh * gfollow * V(pre, vss)) + V(sh) + V(rate) / q_sh;
+        I(rate) <+ tau_sh * ddt(V(rate) + ksh * gfollow * (V(pre, vss) + V(noise_sh))) + V(sh) + V(rate) / q_sh;
 
-        // output follower, with the static compression of shaper and buffer
-        V(out, vss) <+ vout0 + gbuf * V(sh) * (1 + sh_a2 * V(sh) + sh_a3 * V(sh) * V(sh));
+        // output follower, with the compression of shaper and buffer and
+        // the shaper's swing between its rails
+        swing = V(sh) - wrail * ln(1 + limexp((V(sh) - sh_high) / wrail)) + wrail * ln(1 + limexp((sh_low - V(sh)) / wrail));
+        V(out, vss) <+ vout0 + gbuf * swing * (1 + sh_a2 * swing + sh_a3 * swing * swing);
 
         // noise
         I(pre, vss) <+ white_noise(gm1 * gm1 * sv_white, "series");
         I(pre, vss) <+ flicker_noise(gm1 * gm1 * kv_flicker, 1, "flicker");
+        I(noise_sh) <+ V(noise_sh) + white_noise(sv_shaper, "shaper");
         I(in, pre) <+ white_noise(rf_noise * 4 * `P_K * $temperature / rf, "feedback");
         I(in, vss) <+ white_noise(2 * `P_Q * i3 / pow(1 + gw3 * r3, 2)
                                   + 4 * `P_K * $temperature / max(r3, 1) * pow(gw3 * r3 / (1 + gw3 * r3), 2), "sink");
