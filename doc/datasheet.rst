@@ -176,9 +176,12 @@ ratios, from the parameters that the model bench fits at 5 uA:
      - RATIO_SS
      - RATIO_FF
 
-The APVD_DC form stays below 1. With the pair no longer discharging Cf,
-its 2 Cf/Gm1 term is no time constant of this loop, and the first ratio is
-the one that sets stability.
+The APVD_DC form stays below 1, so the channel does not meet the
+specification's rule as it is written. With the pair no longer discharging
+Cf, its 2 Cf/Gm1 term is no time constant of this loop, and the first ratio
+is the one that keeps the slow loop clear of the preamplifier, which the
+compensation loop's phase margin confirms. This is listed below among the
+departures.
 
 Curves
 ------
@@ -269,6 +272,13 @@ Fast path and start-up device
    charges the input at power-up with no leakage, and a timer shorts the
    preamplifier's gate filters for the first 20 us after power-up. Neither
    has a counterpart in the original.
+
+Loop separation rule
+   In the APVD_DC chip the pair discharges Cf, and its rule C1/gm_MC3 well
+   above 2 Cfp/gm_MC1 keeps the slow loop clear of that decay. Here the MOS
+   resistor discharges Cf and the pair only moves C1, so the rule is
+   applied as C1/(Gm1 gm3 Rf) at least four times Rf Cf. The original form
+   reads below 1 at every corner (table above) and gates nothing.
 
 The design's other departures from its plan, such as the shaper's poly
 feedback resistor, are listed with their reasons in the departures document.

@@ -54,7 +54,10 @@ device in weak and moderate inversion:
 
 The fast path conducts beyond its edge :math:`V_{edge}` below VCON, with a
 smooth knee of width :math:`w`, and its current levels off at
-:math:`I_{fast,max}` (about 10 uA at tt). A share :math:`f_{direct}` acts at once and
+:math:`I_{fast,max}` (about 10 uA at tt). Three quarters of the circuit's
+sink see the rectifier's gate through a low-pass, so their current follows
+the exponential of a lagged logarithm. It rises late and then fast after a
+step, from a floor of a few nanoamperes. A share :math:`f_{direct}` acts at once and
 the rest through the lag of the rectifier's low-pass. The booster feeds C1
 with a share of the unlagged drive, and the discharge takes C1 down once
 ``pre`` sits :math:`V_{dis}` above VCON:
@@ -65,24 +68,27 @@ with a share of the unlagged drive, and the discharge takes C1 down once
 
    I_{lim} = \frac{g_{fast}\,s}{\left(1 + (g_{fast}\,s / I_{fast,max})^4\right)^{1/4}}
 
-   \tau_{fast}\,\dot\ell + \ell = I_{lim}
+   \tau_{fast}\,\dot\ell + \ell = \ln\frac{I_{lim} + I_{floor}}{1\,\mu A}
 
-   I_{fast} = f_{direct}\,I_{lim} + (1 - f_{direct})\,\ell, \qquad I_{boost} = k_{boost}\,I_{lim}
+   I_{fast} = f_{direct}\,I_{lim} + (1 - f_{direct})\,e^{\ell}\,1\,\mu A, \qquad I_{boost} = k_{boost}\,I_{lim}
 
    I_{dis} = \tfrac12 I_{dis,max} \left(1 + \tanh\frac{V_{pre} - V_{CON} - V_{dis}}{w_{dis}}\right)
 
 The follower and the shaper form one band-pass from ``pre`` to the shaper
 output :math:`y`, with the rate :math:`r = \tau_{sh}\,\dot y` as its second
-state. With :math:`Q = 0.5` this is the CR-RC shaper with equal constants.
+state and the shaper's own noise :math:`v_{sh}` added to ``pre`` at its input. With :math:`Q = 0.5` this is the CR-RC shaper with equal constants.
 The transistor shaper fits :math:`Q` near 0.7, because its amplifier closes
 its own loop through Cfs. The output follower adds the static compression of
 shaper and buffer:
 
 .. math::
 
-   \tau_{sh}\,\dot y = r, \qquad \tau_{sh}\,\frac{d}{dt}\left(r + k_{sh} g_f V_{pre}\right) = -y - \frac{r}{Q}
+   \tau_{sh}\,\dot y = r, \qquad \tau_{sh}\,\frac{d}{dt}\left(r + k_{sh} g_f (V_{pre} + v_{sh})\right) = -y - \frac{r}{Q}
 
-   V_{out} = V_{out0} + g_{buf}\,(y + a_2 y^2 + a_3 y^3)
+   V_{out} = V_{out0} + g_{buf}\,(y_s + a_2 y_s^2 + a_3 y_s^3)
+
+where :math:`y_s` is :math:`y` held between the shaper's swing limits
+:math:`y_{low}` and :math:`y_{high}` with a 10 mV knee.
 
 The preamplifier's decay through :math:`R_f C_f` reaches the shaper's
 differentiation, which gives the undershoot after each pulse. No pole-zero
@@ -109,13 +115,15 @@ Verilog-A makes no noise of its own:
    * - sink MC3
      - :math:`\frac{2qI_3}{(1+g_w R_3)^2} + \frac{4kT}{R_3}\left(\frac{g_w R_3}{1+g_w R_3}\right)^2`, :math:`g_w = I_3/(n_3 U_T)`
      - at ``in``
-   * - leakage
-     - :math:`2qI_{leak}`
+   * - shaper
+     - :math:`S_{sh}`, white
+     - added to ``pre`` at the shaper's input
+   * - leakage and strip
+     - :math:`2qI_{leak}` and the strip's resistors
      - from the sensor model of the bench, not from the model
 
-The noise of the compensation's pair and of the shaper is not written out.
-It is part of :math:`S_w` only as far as it reaches ``pre`` in the fit's
-block bench, so the shaper's own noise (about 140 e at 10 pF) is missing.
+The noise of the compensation's pair is not written out. It is part of
+:math:`S_w` as far as it reaches ``pre`` in the fit's block bench.
 
 Parameter fit
 -------------
@@ -148,12 +156,21 @@ its layout, and reads the parameters from two block benches:
      - the same board with the servo off, a DC current of -1.5 to 1.5 uA
        into the strip
      - the lowest and highest ``pre``
-   * - :math:`a_2`, :math:`a_3`
+   * - :math:`a_2`, :math:`y_{low}`, :math:`y_{high}`
      - the same board, a DC current into the shaper's input node
-     - out against the linear swing, up to 0.33 V at the shaper (about 5 MIP)
-   * - :math:`S_w`, :math:`K_f`
-     - the same board, ``.noise`` at ``pre``
-     - least squares from 10 kHz to 30 MHz, less the feedback resistor's share
+     - out against the linear swing, up to 0.33 V at the shaper (about
+       5 MIP), and the swing over which out still follows at a fifth of its
+       small-signal slope
+   * - :math:`a_3`
+     - the same board, hits of 1 and 4 MIP
+     - the ratio of the two peaks, since the pulse compresses about twice
+       as much at its peak as the static sweep shows
+   * - :math:`S_w`, :math:`K_f`, :math:`S_{sh}`
+     - the same board, ``.noise`` at ``pre`` and at ``sh`` with the strip's
+       resistors silent
+     - least squares from 10 kHz to 30 MHz at ``pre``, less the feedback
+       resistor's share, and the median from 1 to 20 MHz of the noise at
+       ``sh`` referred to ``pre``, less that at ``pre``
    * - :math:`I_{tail}`, :math:`G_{m1}`, :math:`V_{off}`, :math:`I_{dis,max}`, :math:`V_{dis}`, :math:`w_{dis}`
      - compensation alone, C1 held by a source, ``pre`` swept through VCON
      - tanh fitted from 60 mV above to 90 mV below VCON, the discharge from
@@ -168,18 +185,26 @@ its layout, and reads the parameters from two block benches:
      - the same, ``pre`` swept down to 20 mV with C1 at 0 V and at 0.9 V
      - the largest sink current, a line through the sink current from 1 uA
        to 60 % of it, and the current into C1 150 mV beyond the edge
-   * - :math:`f_{direct}`, :math:`\tau_{fast}`
+   * - :math:`f_{direct}`, :math:`\tau_{fast}`, :math:`I_{floor}`
      - the same, ``pre`` stepped 0.3 V below VCON
-     - the share of the sink current 0.2 us after the step, and the time to
-       63 % of the rest
+     - the share of the sink current 0.2 us after the step, and the lag
+       fitted to the current over the next 30 us
 
-The bench then runs the model and the transistor channel on the channel
-bench's stimulus (1 MIP on 5 uA at 10 pF, the hit 30 us after the start)
-and prints both peaks and ``peak_error_pct``, which the row
-``model_agreement`` holds to 3 %. It also prints ``loop_separation``, the
+The preamplifier is fitted twice, the second time with the servo holding
+``pre`` where the fitted pair rests, because at ff_hot the 26 mV between
+that and VCON moved the pulse by 2 %.
+
+The bench then gives the model and the transistor channel the channel
+bench's stimulus (1 MIP on 5 uA at 10 pF). Both start from their operating
+point at no leakage, take the 5 uA as a step at 0.5 us and see the hit at
+60 us. The bench fails if ``pre`` still moves by more than 5 mV in the
+10 us before the hit, and prints both peaks and ``peak_error_pct``, which
+the row ``model_agreement`` holds to 3 %. It also prints ``loop_separation``, the
 slow loop's time constant :math:`C_1/(G_{m1} g_{m3} R_f)` over
 :math:`R_f C_f` at 5 uA, held to at least 4 by the project's own row, and
-the ratio of :math:`C_1/g_{m3}` to :math:`2 C_f/G_{m1}` for the datasheet.
+``pair_rule_ratio``, :math:`C_1/g_{m3}` over :math:`2 C_f/G_{m1}`, for the
+datasheet. Both take :math:`g_{m3}` as the slope of the transistor sink
+sweep at 5 uA plus the Rf current.
 A second bench, ``model_noise``, fits the model again and compares its ENC
 with the transistors' at 5, 10 and 20 pF with 0 and 1 uA.
 
@@ -190,6 +215,16 @@ The model holds one corner's operating point and has no supply, bias or
 power-up. It has no start-up device, so its power-up and any state with
 ``pre`` far above VCON other than the discharge are not described. The sink
 is fitted from 30 nA to 6 uA. The fast path and the discharge are static
-curves with one lag, and the booster's cascode, the C1 floor and the
-rectifier's threshold are left out. The shaper's swing is a static
-compression fitted up to about 5 MIP, so a record beyond that extrapolates.
+curves, and the booster's cascode, the C1 floor and the rectifier's
+threshold are left out. A 0 to 5 uA step therefore runs through the
+transistors' sequence (low rail, C1 overshoot, high rail, handover) with
+other timing: at tt and 20 pF the model holds the low rail for about 4 us
+against 2.8 us and the high rail for about 7 us against 4 us, and 20 us
+after the step ``pre`` is about 80 mV further from VCON than in the
+transistors. These figures come from the model fitted at tt on the
+baseline bench's stimulus, beside that bench's deck of the CI run of
+commit ``8b184bb`` run again with ``pre``, ``in`` and C1 saved (extracted
+core), both outside CI. The shaper's band-pass rings a little
+(Q near 0.73), so its undershoot is about 30 % deeper and shorter than the
+transistors', with the same area. The compression is a cubic set at 1 and
+4 MIP, so a record beyond 4 MIP extrapolates.

@@ -52,6 +52,17 @@ wrdata noise_pulse.dat v(out) i(vq)
 """
 
 
+# The noise bench's own deck, on the transistors
+TRANSISTOR_DECK = """gyrstrip noise
+{header}
+.param cdet={cdet} ileak={ileak}
+{netlist}
+.include {root}/cells/gyr_core.spice
+.include {root}/cells/gyr_channel.spice
+{bench}
+"""
+
+
 def transistor_deck(header, netlist, cdet, ileak):
     with open(os.path.join(ROOT, "benches", "noise.sp")) as handle:
         lines = handle.read().splitlines()
@@ -62,8 +73,8 @@ def transistor_deck(header, netlist, cdet, ileak):
         if line.lower().startswith(".include "):
             line = f".include {ROOT}/benches/{line.split()[1]}"
         body.append(line)
-    return fit.CHANNEL_DECK.format(header=header, netlist=netlist, root=ROOT, cdet=cdet, ileak=ileak,
-                                   channel="\n".join(body)).replace("channel, 1 MIP on 5 uA at 10 pF", "noise")
+    return TRANSISTOR_DECK.format(header=header, netlist=netlist, root=ROOT, cdet=cdet, ileak=ileak,
+                                  bench="\n".join(body))
 
 
 def enc(folder):
