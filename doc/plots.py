@@ -385,6 +385,9 @@ def plot_enc(curves, run_name):
     figure, axes = new_figure("ENC against detector capacitance", run_name, source=source)
     series = {}
     for label, cdet, enc in curves["enc"]:
+        # the model noise bench repeats the noise bench's transistor points
+        if curves["model_noise"] and label.startswith("noise bench"):
+            continue
         series.setdefault(label, []).append((cdet, enc))
     for label, points in series.items():
         points.sort()
@@ -403,7 +406,7 @@ def plot_enc(curves, run_name):
     axes.set_ylim(bottom=0)
     axes.set_xlabel("detector capacitance (pF)")
     axes.set_ylabel("ENC (e rms)")
-    axes.legend(fontsize=7, loc="upper left")
+    axes.legend(fontsize=6, loc="lower right", ncol=2)
     figure.tight_layout(rect=(0, 0, 1, 0.93))
     return save(figure, "enc_cdet.png")
 
