@@ -914,3 +914,57 @@ Railed reference hits with the extracted compensation
    At ss_cold the nominal offset then reads 9.5 mV and linearity with 5 uA
    0.19 % (``signoff sim signoff/gyrstrip.toml mismatch --corner ss_cold
    --samples 0`` and ``linearity --corner ss_cold``, extracted core).
+
+Model
+-----
+
+Every figure in these notes comes from ``signoff sim signoff/gyrstrip.toml
+model --corner CORNER`` on the extracted core, in the commit where the note
+was met.
+
+Model 12 % high with a CR-RC shaper
+   The first fit described the shaper as a CR and an RC stage and read
+   61.8 mV against 55.0 mV at tt, peaking 10 ns early. The fit had put both
+   constants at 28.8 ns, because the transistor shaper is a band-pass with
+   a quality factor near 0.73 from its own loop through Cfs, which no two
+   real poles can follow. The shaper is now a second-order band-pass, fitted
+   together with the follower from ``pre`` to ``sh``, since the follower
+   also loses 6 % into Cc within the pass band.
+
+Preamplifier fitted over the wrong band
+   A fit of Cf, Rf and the input capacitance over 30 kHz to 30 MHz put Cf
+   at 266 fF, where the transimpedance in the shaper's pass band reads
+   323 fF, because the MOS feedback resistor is distributed and looks
+   larger at a few hundred kilohertz. Cf and the input capacitance are now
+   fitted from 700 kHz to 30 MHz weighted by the shaper's pass band, with a
+   second pole for the folding node, and Rf below 700 kHz.
+
+Blocks on ideal supplies
+   With the blocks on ideal supplies at no leakage the model read 7.9 %
+   high at ss_cold, where the block bench alone read 51.8 mV against
+   48.4 mV in the channel. The open-loop gain at ss_cold falls from about
+   400 to 250 with the 10 mV that the 127 other channels drop on the
+   shared rail. The blocks now sit on the test board with its supply
+   network at 5 uA. A servo stiff enough to sink the 5 uA there lost the
+   operating point at tt (``in`` at 22 V), so a plain source takes the
+   leakage and the servo only the Rf current.
+
+Pulse 2 % low at ff_hot
+   At ff_hot the pair rests 26 mV below VCON, while the fit's servo held
+   ``pre`` at VCON, and the block bench read 51.0 mV against 52.4 mV in the
+   channel. The preamplifier is now fitted a second time with ``pre`` where
+   the fitted pair rests, which put the model within 0.7 %.
+
+Output beyond any rail after a leakage step
+   The first model had no rails, so a 0 to 5 uA step took ``pre`` to
+   -3.3 V and ``out`` to -3.5 V. ``pre`` now stays between rails read from a
+   sweep of the strip current with the servo off (0.06 and 1.19 V at tt),
+   the fast sink levels off at its measured 10 uA, and the shaper's swing
+   is bounded. The model review (M2 and M3) found the remaining timing
+   differences, which the model document lists.
+
+Singular operating point
+   Every model run warned of a singular matrix at the sink node, because
+   its equation held only the time derivative of the C1 voltage. A 1 pA
+   leak on that node keeps the matrix regular and moves ``pre`` by a few
+   microvolts.

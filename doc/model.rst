@@ -204,9 +204,11 @@ slow loop's time constant :math:`C_1/(G_{m1} g_{m3} R_f)` over
 :math:`R_f C_f` at 5 uA, held to at least 4 by the project's own row, and
 ``pair_rule_ratio``, :math:`C_1/g_{m3}` over :math:`2 C_f/G_{m1}`, for the
 datasheet. Both take :math:`g_{m3}` as the slope of the transistor sink
-sweep at 5 uA plus the Rf current.
-A second bench, ``model_noise``, fits the model again and compares its ENC
-with the transistors' at 5, 10 and 20 pF with 0 and 1 uA.
+sweep at 5 uA plus the Rf current. The bench ``model_loop`` runs the same
+fit alone and feeds the row, so that the planted fault on C1 reruns no
+transistor channel. A third bench, ``model_noise``, fits the model again
+and compares its ENC with the transistors' at 5, 10 and 20 pF with 0 and
+1 uA.
 
 Limits of the model
 -------------------

@@ -1,14 +1,13 @@
 """Parameter fit of the gyrstrip model, and its agreement with the transistors.
 
-Run by signoff as the command bench `model`, once per corner. The blocks are
+Run by signoff as the command bench `model`, once per corner, and with
+--loop as the bench `model_loop`, which stops after the fit. The blocks are
 simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the model is given
 their parameters, and the model and the transistor channel then see the
-channel bench's stimulus (1 MIP on 5 uA at 10 pF, the hit 30 us after the
-start). The fitted model card is left in $SIGNOFF_DIR/model_card.spice for
-the records.
+channel bench's stimulus (1 MIP on 5 uA at 10 pF). The fitted model card is
+left in $SIGNOFF_DIR/model_card.spice for the records.
 """
 
-import cmath
 import math
 import os
 import re
@@ -635,7 +634,11 @@ def transistor_peak(folder, header, netlist):
     return settled_peak(folder, "channel.dat", "v(xchannel.pre)")
 
 
-def main():
+def main(arguments):
+    loop_only = arguments == ["--loop"]
+    if arguments and not loop_only:
+        print("usage: fit.py [--loop]", file=sys.stderr)
+        return 2
     try:
         folder = os.environ["SIGNOFF_DIR"]
         with open(os.environ["SIGNOFF_HEADER"]) as handle:
@@ -647,8 +650,9 @@ def main():
         corner = Corner()
         parameters = fit(folder, header, netlist, corner)
         figures = loop_figures(parameters, folder)
-        model, model_drift = model_peak(folder, parameters, corner)
-        transistors, transistor_drift = transistor_peak(folder, header, netlist)
+        if not loop_only:
+            model, model_drift = model_peak(folder, parameters, corner)
+            transistors, transistor_drift = transistor_peak(folder, header, netlist)
     except (MeasureError, OSError, KeyError, ValueError, IndexError, numpy.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -656,6 +660,8 @@ def main():
         print(f"fit_{key} = {value:.6g}")
     for key, value in figures.items():
         print(f"{key} = {value:.5g}")
+    if loop_only:
+        return 0
     print(f"model_peak_mv = {1e3 * model:.5g}")
     print(f"transistor_peak_mv = {1e3 * transistors:.5g}")
     print(f"model_pre_drift_mv = {1e3 * model_drift:.3g}")
@@ -665,4 +671,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
