@@ -36,15 +36,16 @@ and 92 fF in its feedback, and its own loop gives the second pole of a
 band-pass that peaks about 50 ns after the charge. An NMOS follower puts
 the pulse on the hold capacitor at ``out``, positive for charge flowing
 into ``in``. The decay of Cf through the feedback resistor shows at ``out``
-as an undershoot of about a tenth of the pulse, a few hundred nanoseconds
+as an undershoot of 10 to 15 % of the pulse, a few hundred nanoseconds
 after it.
 
 The compensation holds ``pre`` at VCON. A weak-inversion pair compares the
 two and integrates the difference on C1 (20 pF in three MIM units), which
 drives the sink MC3 at ``in``. The slow loop is a slow integrator, so a
-single 1 MIP hit moves C1 by about 50 uV. A leakage step is taken first by a fast sink that
-conducts once ``pre`` is more than about 160 mV below VCON, far beyond the
-largest hit, and the slow loop then hands the current over to MC3 within
+single 1 MIP hit moves C1 by about 50 uV. A leakage step is taken first by
+a fast sink that conducts once ``pre`` is more than about 160 mV below
+VCON, far beyond the largest hit, and the slow loop then hands the current
+over to MC3, while the output baseline is back within 10 mV in under
 20 us. A bias bank with low-voltage cascode mirrors feeds every block from
 one 10 uA reference, and the shaper code ``sha[2:0]`` sets the shaper
 current (40 + 10 x code uA, code 2 in every figure here).

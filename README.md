@@ -111,7 +111,12 @@ Build the drawn cells (`build/gds/gyr_preamp.gds` and `build/gds/gyr_comp.gds`) 
     make gds
     make plot
 
-Run the tests exactly as CI does (pytest on the measurement code, the GDS, then `signoff run` on every configuration in `signoff/`, then the pending list):
+Compile the behavioural model (`build/model/gyrstrip.osdi`), or fit it at one corner and compare it with the transistors (the fitted card is left in the run folder as `model_card.spice`):
+
+    make model
+    make bench BENCH=model CORNER=tt
+
+Run the tests exactly as CI does (pytest on the measurement code, the GDS and the model, then `signoff run` on every configuration in `signoff/`, then the pending list):
 
     make test
 
@@ -121,9 +126,14 @@ Run the shortest bench of every block at the crossings of the corner ranges (ss 
 
     make crossings
 
-Fit the behavioural model at tt, ss_cold and ff_hot, run the records that are too long for CI on it (a slow leakage ramp, pile-up from random hits, linearity up to 6 MIP and ENC against Cdet), and rewrite `doc/records.rst` with its figures. The fits take about 6 minutes and the records about 1.5 minutes. A failed fit or record is written down and makes the target fail:
+Fit the behavioural model at tt, ss_cold and ff_hot, run the records that are too long for CI on it (a slow leakage ramp, pile-up from random hits, linearity up to 6 MIP and ENC against Cdet), and rewrite `doc/records.rst` with its figures. The fits take about 10 minutes, two at a time, and the records about 2 minutes. A failed fit or record is written down and makes the target fail:
 
     make records
+
+Draw the datasheet's curves from one `signoff run` and write its table:
+
+    make datasheet-plots RUN=build/signoff/gyrstrip RUN_NAME="CI run of commit ..."
+    python3 tools/results_table.py build/signoff/gyrstrip doc/datasheet.rst
 
 ## Tools
 
