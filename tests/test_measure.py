@@ -159,6 +159,17 @@ def test_baseline_check_hit_mismatch_counts_as_unsettled(tmp_path):
     assert figures["check_ratio"] == pytest.approx(0.8, rel=0.01)
 
 
+def test_leakage_fall_settles_from_the_fall(tmp_path):
+    time, vout, current = crrc_record([(38e-6, 1.0, 0.050), (65e-6, 1.0, 0.049)], 67e-6, step=2e-9)
+    leak = [5e-6 if 10e-6 <= t < 45e-6 else 0.0 for t in time]
+    vout = [value + (0.03 * math.exp(-(t - 45e-6) / 2e-6) if t >= 45e-6 else 0.0) for t, value in zip(time, vout)]
+    write_transient(tmp_path / "leakage_fall.dat", time, vout, current, {"i(vleak)": leak})
+    figures = dict(post.leakage_fall(str(tmp_path)))
+    assert figures["settle_us"] == pytest.approx(2.0 * math.log(3), abs=0.01)
+    assert figures["check_ratio"] == pytest.approx(0.98, rel=0.01)
+    assert figures["shift_mv"] < 0.1
+
+
 # Loop gain
 
 def probe_data(gm, load_driver, load_return):

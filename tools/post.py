@@ -115,21 +115,17 @@ def check_hits_agree(reference, check):
     return abs(check - reference) <= CHECK_TOLERANCE * abs(reference)
 
 
-def baseline(folder):
-    table = transient(folder, "baseline.dat", ("v(out)", "i(vq)", "i(vleak)"))
+def edge_settling(table, edge):
+    """Shift, settling and check ratio of a record with one hit before a leakage edge and one after."""
     time, vout = table["time"], table["v(out)"]
-    steps = [moment for moment, current in zip(time, table["i(vleak)"]) if current > 2.5e-6]
-    if not steps:
-        raise MeasureError("the leakage never stepped")
-    step = steps[0]
     hits = hit_amplitudes(table)
-    if len(hits) != 2 or not hits[0][3] < step < hits[1][3]:
-        raise MeasureError("expected one hit before the leakage step and one after")
-    before = mean_between(time, vout, step - 2e-6, step - 50e-9)
+    if len(hits) != 2 or not hits[0][3] < edge < hits[1][3]:
+        raise MeasureError("expected one hit before the leakage edge and one after")
+    before = mean_between(time, vout, edge - 2e-6, edge - 50e-9)
     final = mean_between(time, vout, hits[1][3] - 2e-6, hits[1][3] - 50e-9)
     excluded = [(hit[3], hit[3] + HIT_GUARD) for hit in hits]
-    settle = settle_time(time, vout, before, BAND, step, excluded)
-    check_after = hits[1][3] - step
+    settle = settle_time(time, vout, before, BAND, edge, excluded)
+    check_after = hits[1][3] - edge
     if not check_hits_agree(hits[0][1], hits[1][1]):
         settle = max(settle, check_after + 1e-6)
     return [
@@ -137,6 +133,26 @@ def baseline(folder):
         ("settle_us", 1e6 * settle),
         ("check_ratio", hits[1][1] / hits[0][1]),
     ]
+
+
+def baseline(folder):
+    table = transient(folder, "baseline.dat", ("v(out)", "i(vq)", "i(vleak)"))
+    steps = [moment for moment, current in zip(table["time"], table["i(vleak)"]) if current > 2.5e-6]
+    if not steps:
+        raise MeasureError("the leakage never stepped")
+    return edge_settling(table, steps[0])
+
+
+def leakage_fall(folder):
+    table = transient(folder, "leakage_fall.dat", ("v(out)", "i(vq)", "i(vleak)"))
+    leakage = list(zip(table["time"], table["i(vleak)"]))
+    rise = next((index for index, (_moment, current) in enumerate(leakage) if current > 2.5e-6), None)
+    if rise is None:
+        raise MeasureError("the leakage never stepped up")
+    falls = [moment for moment, current in leakage[rise:] if current < 2.5e-6]
+    if not falls:
+        raise MeasureError("the leakage never fell")
+    return edge_settling(table, falls[0])
 
 
 def startup(folder):
@@ -234,6 +250,7 @@ BENCHES = {
     "noise": noise,
     "linearity": linearity,
     "baseline": baseline,
+    "leakage_fall": leakage_fall,
     "startup": startup,
     "loop": loop,
     "fast_loop": fast_loop,
