@@ -90,7 +90,10 @@ XMQT q pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u 
 XMQ1 vss t q vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.5p as=1.5p pd=10u ps=10u $ four times MQ2, 2.8 nVt offset
 XMQ2 z r0 q vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XMQZ z icomp vss vss sg13_lv_nmos w=0.8u l=2u ng=1 ad=0.27p as=0.27p pd=2.4u ps=2.4u $ 80 nA trip current
+* MDL passes 2 to 3 uA, so that C1 leaves its 5 uA level within about
+* 5 us after the leakage falls. MD stays narrow, because its off-current at
+* ff_hot loads the slow pair.
 XMD c1 z dl vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u $ long, low off current
-XMDL dl icomp vss vss sg13_lv_nmos w=5u l=2u ng=5 ad=0.95p as=0.95p pd=6.8u ps=6.8u $ 500 nA limit
+XMDL dl icomp vss vss sg13_lv_nmos w=20u l=2u ng=5 ad=3.8p as=3.8p pd=24u ps=24u $ nominally 2 uA, wide fingers to keep the row length
 
 .ends gyr_comp

@@ -717,6 +717,88 @@ Wrong operating point at 5 uA on the extracted compensation
    under Benches), while the false operating point is real and shows in the
    mismatch offset.
 
+Blind after the leakage falls
+   When the strip leakage falls from 5 uA to 0, MC3 keeps sinking 5 uA
+   until C1 has come down, so ``in`` is pulled low and ``pre`` sits at the
+   top rail. Hits only push ``pre`` down, so no fast path acts in this
+   direction and only the C1 discharge moves C1, at the 500 nA that MDL
+   allows. At ss_cold and 20 pF C1 must fall from 0.773 to 0.277 V (the
+   rest levels that the loop bench finds at 5 uA and at none), which is
+   about 9.9 pC. A probe run of the deck (inner nodes saved, ``ngspice -b``
+   in a scratch folder) shows C1 falling at 26 mV/us, ``in`` held between
+   0.36 and 0.57 V by MC3 against the feedback resistor and XMSU, and
+   ``pre`` leaving the rail only 21 us after the fall.
+
+   The ``leakage_fall`` bench covers the case. It steps the leakage from 0
+   to 5 uA at 10 us with ``leak_step``, takes a settled hit at 38 us, lets
+   the leakage fall with a 10 ns edge at 45 us and sends a check hit 20 us
+   after the fall. The figures are those of the baseline bench, taken from
+   the fall, so ``settle_us`` reads 21 when the check hit is more than 10 %
+   off the settled one. The goal is 20 us at most at ss_cold, tt and
+   ff_hot, with 5 and 20 pF.
+
+   One attempt was made, and it is kept. MDL is four times wider, with its
+   five fingers 4 um wide instead of 1 um, because the device row has only
+   4 um to spare in the 580 um cell. The limit is nominally 2 uA, and the
+   probe run reads 2.8 uA at ss_cold, since the wide fingers carry more per
+   um than the 1 um fingers of the reference. MD stays 0.3/4 um, so its
+   off-current into C1 is as before, and the trip point is unchanged, so
+   the discharge stays off at rest. The table gives the figures of
+   ``signoff sim signoff/gyrstrip.toml leakage_fall --corner CORNER --at
+   cdet=CDET`` on the extracted core, with the check hit over the settled
+   hit in parentheses.
+
+   ===============  =========================  =========================
+   corner, Cdet     MDL at 500 nA              MDL at 2 uA (kept)
+   ===============  =========================  =========================
+   ss_cold, 5 pF    21.0 us (0.848)            13.1 us (0.979)
+   ss_cold, 20 pF   21.0 us (-0.003)           10.2 us (0.975)
+   tt, 5 pF         18.6 us (0.963)            10.4 us (1.001)
+   tt, 20 pF        19.6 us (0.970)            13.3 us (1.000)
+   ff_hot, 5 pF     21.0 us (0.877)            5.9 us (0.993)
+   ff_hot, 20 pF    21.0 us (0.818)            7.5 us (0.998)
+   ===============  =========================  =========================
+
+   The old cell met the figure at tt only because ``pre`` left the rail just
+   before the check hit (18 us after the fall at 20 pF), and ``out`` then
+   stood 42 mV from its settled level over the 2 us before the hit (printed
+   as ``shift_mv``). With the kept cell ``pre`` leaves the rail 5 to 8 us
+   after the fall, and the shift is 4.0 mV at ss_cold and 20 pF and below
+   0.6 mV elsewhere.
+
+   Note that the discharge now overshoots. ``pre`` leaves the rail only once
+   ``in`` has charged back to its level, and at ss_cold and 20 pF the probe
+   run shows C1 reaching its rest level 4.5 us after the fall, while ``pre``
+   stays railed for another 3.5 us and C1 runs down to 0.02 V. ``pre`` then
+   drops to 173 mV below VCON, where the fast path carries the feedback
+   current and the C1 floor lifts C1 back. At the check hit C1 stands at
+   0.262 V and ``pre`` 53 mV below VCON, and the hit reads 0.975 of a
+   settled one. A
+   limit near 1 uA would overshoot less and leave less margin in time, and
+   it was not tried.
+
+   The stronger discharge also shortens the recovery from the C1 overshoot
+   after the 0 to 5 uA step. The other checks on the extracted core read as
+   follows:
+
+   * ``signoff run signoff/gyr_core.toml`` passes DRC, LVS, the planted
+     fault and its rows (open-loop gain 69.7 dB, largest sink 17.4 uA).
+   * ``baseline``: shifts of 0.11 mV at most, settling of 9.5 and 15.0 us at
+     ss_cold (17.3 us before at 20 pF), 5.7 and 7.4 us at tt and 2.5 and
+     2.4 us at ff_hot, at 5 and 20 pF.
+   * ``loop`` at ss_cold with 5 and 20 pF, no leakage and 5 uA: the
+     operating point is found in all four cases, the preamplifier margin
+     reads 65.5 to 91.9 degrees and the compensation margin 75.0 to 89.2
+     degrees.
+   * ``fast_loop`` at ss_cold, 20 pF and 5 uA: 68.2 degrees.
+   * ``mismatch`` at ss_cold: offset 9.7 mV without mismatch and 5.1 to
+     12.3 mV in four samples (``--samples 4``), gains 41.0 to 53.5 mV/MIP.
+     At ff_hot the offset without mismatch reads 45.9 mV, as before.
+   * ``startup --corner ss_cold --at ramp=1u``: 12.8 us with no leakage
+     and 14.1 us with 5 uA (16.3 us before). At tt with no leakage it reads
+     9.5 us.
+   * ``pulse --corner tt``: 45.7 to 58.3 mV/MIP and 45.5 to 62.8 ns.
+
 Shaper and buffer
 -----------------
 

@@ -63,7 +63,7 @@ x = row(x + 1.0, [("nmos", 0.5, 2, 1, "y", "y", "vss"),
                   ("nmos", 4, 2, 4, "cl", "icomp", "vss")])
 x = row(x + 1.0, [("nmos", 0.8, 2, 1, "z", "icomp", "vss"),
                   ("nmos", 0.3, 4, 1, "c1", "z", "dl"),
-                  ("nmos", 5, 2, 5, "dl", "icomp", "vss")])
+                  ("nmos", 20, 2, 5, "dl", "icomp", "vss")])
 
 # bias reference
 x = row(x + 1.0, [("nmos", 10, 2, 10, "icomp", "icomp", "vss"),
