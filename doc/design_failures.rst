@@ -796,7 +796,9 @@ Blind after the leakage falls
      At ff_hot the offset without mismatch reads 45.9 mV, as before.
    * ``startup --corner ss_cold --at ramp=1u``: 12.8 us with no leakage
      and 14.1 us with 5 uA (16.3 us before). At tt with no leakage it reads
-     9.5 us.
+     9.5 us. Every startup case of the rows at ss_cold is met (0.9 to
+     14.1 us), and after a 10 us ramp the three leakages read 11.2, 3.7 and
+     10.7 us (13.1 us before with 5 uA).
    * ``pulse --corner tt``: 45.7 to 58.3 mV/MIP and 45.5 to 62.8 ns.
 
 Shaper and buffer
