@@ -793,9 +793,9 @@ def linearity_text(record):
         "The amplitude is the peak above the value at the hit's start.",
         "The deviation is the worst distance from a least-squares line through the charges up to the named top,",
         "in % of the line's value at that top, as in the linearity rows.",
-        "The model compresses the shaper and buffer statically (its parameters sh_a2 and sh_a3, fitted to the",
-        "blocks up to about 5 MIP), so the deviation is not zero, and at 6 MIP the compression is used beyond",
-        "its fit.")
+        "The model compresses the shaper and buffer at its output (sh_a2 from a static sweep of the blocks,",
+        "sh_a3 from their hits of 1 and 4 MIP), so the deviation is not zero, and beyond 4 MIP the compression",
+        "is used beyond its fit.")
     lines += record_facts(record)
     if record.failed:
         return lines
