@@ -14,7 +14,7 @@ Iq_check 0 qnode PULSE(0 {qmip/10n} 50u 1n 1n 9n 1)
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vq) i(vleak)
-tran 1n 52u 0 2n
+tran 1n 52u 0 10n
 wrdata baseline.dat v(out) i(vq) i(vleak)
 .endc
 .end

@@ -19,7 +19,7 @@ Iq_check 0 qnode PULSE(0 {qmip/10n} {leak_fall_time + 20u} 1n 1n 9n 1)
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vq) i(vleak)
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 10n
 wrdata leakage_fall.dat v(out) i(vq) i(vleak)
 .endc
 .end

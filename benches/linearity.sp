@@ -23,7 +23,7 @@ Iq400 0 qnode PULSE(0 {4*qmip/10n} {first_hit + 21u} 1n 1n 9n 1)
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vq)
-tran 0.1n 24u 0 1n
+tran 0.1n 24u 0 5n
 wrdata linearity_0ua.dat v(out) i(vq)
 
 alterparam leak_step=5u
@@ -31,7 +31,7 @@ alterparam leak_step_time=0.5u
 alterparam first_hit=30u
 reset
 save v(out) i(vq)
-tran 0.1n 53u 29u 1n
+tran 0.1n 53u 29u 5n
 wrdata linearity_5ua.dat v(out) i(vq)
 .endc
 .end

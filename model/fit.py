@@ -169,7 +169,7 @@ Nchannel in out 0 gyrstrip_fit
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vq) v(nchannel#pre)
-tran 1n 60.6u 0 2n
+tran 1n 60.6u 0 10n
 wrdata model.dat v(out) i(vq) v(nchannel#pre)
 .endc
 .end
@@ -191,7 +191,7 @@ Iq 0 qnode PULSE(0 {{qmip/10n}} 60u 1n 1n 9n 1)
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vq) v(xchannel.pre)
-tran 1n 60.6u 0 2n
+tran 1n 60.6u 0 10n
 wrdata channel.dat v(out) i(vq) v(xchannel.pre)
 .endc
 .end
