@@ -94,7 +94,7 @@ noise v(sh) iq dec 20 1k 100meg
 setplot previous
 wrdata core_noise_sh.dat onoise_spectrum
 * 1 and 4 MIP for the compression at the peak
-tran 1n 10u
+tran 1n 10u 0 5n
 wrdata core_hits.dat v(out)
 * static swing of shaper and buffer, driven through the shaper's feedback resistor
 dc iswing 2u -2u -10n
@@ -150,6 +150,9 @@ wrdata comp_lag.dat i(visink)
 # leakage and take the 5 uA as a step, because the transistors' operating
 # point at 5 uA is no equilibrium. The hit comes 60 us later, once pre has
 # come back to its rest, which a hit 30 us after power-up did not wait for.
+# With a 10 ns step ceiling the default truncation tolerance read the
+# transistor peak 1.2 % high, and trtol=1 brings it within 0.02 % of a 5 ns
+# ceiling at a quarter of the time of a 2 ns one.
 HIT_TIME = 60e-6
 
 MODEL_DECK = """gyrstrip model, 1 MIP on 5 uA at 10 pF
@@ -169,6 +172,7 @@ Nchannel in out 0 gyrstrip_fit
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vq) v(nchannel#pre)
+option trtol=1
 tran 1n 60.6u 0 10n
 wrdata model.dat v(out) i(vq) v(nchannel#pre)
 .endc
@@ -191,6 +195,7 @@ Iq 0 qnode PULSE(0 {{qmip/10n}} 60u 1n 1n 9n 1)
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vq) v(xchannel.pre)
+option trtol=1
 tran 1n 60.6u 0 10n
 wrdata channel.dat v(out) i(vq) v(xchannel.pre)
 .endc
@@ -217,24 +222,40 @@ class Corner:
         self.thermal = BOLTZMANN * self.kelvin / ELECTRON
 
 
+class Run:
+    """One ngspice run in a folder of its own, started at once and checked by finish()."""
+
+    def __init__(self, folder, name, text, osdi=()):
+        os.makedirs(folder, exist_ok=True)
+        self.name = name
+        path = os.path.join(folder, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+            kit = [os.path.join(KIT, "osdi", library)
+                   for library in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+            for library in (*kit, *osdi):
+                handle.write(f"osdi {library}\n")
+        self.log = path[:-3] + ".log"
+        self.handle = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-b", path], stdout=self.handle, stderr=subprocess.STDOUT,
+                                        cwd=folder)
+
+    def finish(self):
+        code = self.process.wait()
+        self.handle.close()
+        with open(self.log) as handle:
+            text = handle.read()
+        trouble = [line for line in text.splitlines()
+                   if re.search(r"error|failed|aborted", line, flags=re.IGNORECASE)
+                   and not re.match(r"\s*(warning|note)\b", line, flags=re.IGNORECASE)]
+        if code != 0 or trouble:
+            raise MeasureError(f"ngspice failed on {self.name}, see {self.log}")
+
+
 def run_ngspice(folder, name, text, osdi=()):
-    path = os.path.join(folder, name)
-    with open(path, "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
-        kit = [os.path.join(KIT, "osdi", name) for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
-        for library in (*kit, *osdi):
-            handle.write(f"osdi {library}\n")
-    log = path[:-3] + ".log"
-    with open(log, "w") as handle:
-        run = subprocess.run(["ngspice", "-b", path], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-    with open(log) as handle:
-        text = handle.read()
-    trouble = [line for line in text.splitlines() if re.search(r"error|failed|aborted", line, flags=re.IGNORECASE)
-               and not re.match(r"\s*(warning|note)\b", line, flags=re.IGNORECASE)]
-    if run.returncode != 0 or trouble:
-        raise MeasureError(f"ngspice failed on {name}, see {log}")
+    Run(folder, name, text, osdi).finish()
 
 
 def columns(path, names):
@@ -602,17 +623,24 @@ def model_card(parameters):
     return f".model gyrstrip_fit gyrstrip {values}"
 
 
+def core_op_deck(deck):
+    """The block bench with its operating point alone, for the levels that the compensation bench needs."""
+    head, rest = deck.split(".control", 1)
+    return head + ".control\nop\nprint v(in) v(pre) v(pf) v(vcon) v(sh) v(out) > core_op.txt\n.endc\n.end\n"
+
+
 def fit(folder, header, netlist, corner):
     core = {"header": header, "netlist": netlist, "root": ROOT, "cdet": CDET, "ileak": ILEAK}
-    run_ngspice(folder, "core.sp", CORE_DECK.format(offset=0, **core))
-    parameters = fit_preamp(folder, corner)
+    run_ngspice(folder, "core_op.sp", core_op_deck(CORE_DECK.format(offset=0, **core)))
+    op = printed(os.path.join(folder, "core_op.txt"), ["v(in)", "v(vcon)"])
+    parameters = {"vcon": op["v(vcon)"], "vin0": op["v(in)"]}
     vcon, vin = parameters["vcon"], parameters["vin0"]
     run_ngspice(folder, "comp.sp", COMP_DECK.format(
         header=header, netlist=netlist, vcon=vcon, vin=vin, step_low=vcon - 0.3,
         pair_low=vcon - 0.12, pair_high=vcon + 0.2, fast_low=0.02, boost_c1=0.9))
     parameters = fit_comp(folder, corner, parameters)
 
-    # the preamplifier again, with pre where the pair holds it
+    # the preamplifier, with pre where the pair holds it
     run_ngspice(folder, "core.sp", CORE_DECK.format(offset=parameters["voff"], **core))
     parameters.update(fit_preamp(folder, corner))
     parameters["cl"] = LOAD_CAPACITANCE
@@ -628,9 +656,13 @@ def model_peak(folder, parameters, corner):
     return settled_peak(folder, "model.dat", "v(nchannel#pre)")
 
 
-def transistor_peak(folder, header, netlist):
-    run_ngspice(folder, "channel.sp", CHANNEL_DECK.format(header=header, netlist=netlist, root=ROOT, cdet=CDET,
-                                                         ileak=ILEAK))
+def start_transistors(folder, header, netlist):
+    return Run(folder, "channel.sp", CHANNEL_DECK.format(header=header, netlist=netlist, root=ROOT, cdet=CDET,
+                                                       ileak=ILEAK))
+
+
+def transistor_peak(folder, run):
+    run.finish()
     return settled_peak(folder, "channel.dat", "v(xchannel.pre)")
 
 
@@ -648,11 +680,16 @@ def main(arguments):
         if not os.path.exists(OSDI):
             raise MeasureError(f"{OSDI} is missing; make model builds it")
         corner = Corner()
+
+        # The transistor channel needs nothing from the fit, so it runs
+        # beside it, in a folder of its own.
+        channel_folder = os.path.join(folder, "channel")
+        channel = None if loop_only else start_transistors(channel_folder, header, netlist)
         parameters = fit(folder, header, netlist, corner)
         figures = loop_figures(parameters, folder)
         if not loop_only:
             model, model_drift = model_peak(folder, parameters, corner)
-            transistors, transistor_drift = transistor_peak(folder, header, netlist)
+            transistors, transistor_drift = transistor_peak(channel_folder, channel)
     except (MeasureError, OSError, KeyError, ValueError, IndexError, numpy.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

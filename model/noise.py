@@ -92,19 +92,24 @@ def main():
         if not os.path.exists(fit.OSDI):
             raise MeasureError(f"{fit.OSDI} is missing; make model builds it")
         corner = fit.Corner()
+
+        # The transistor runs need nothing from the fit, so three of them at
+        # a time run beside it.
+        labels = [f"{cdet}_{ileak.replace('u', 'ua') if ileak != '0' else '0ua'}" for cdet, ileak in CASES]
+        pending = [(os.path.join(folder, f"transistors_{label}"), transistor_deck(header, netlist, cdet, ileak))
+                   for label, (cdet, ileak) in zip(labels, CASES)]
+        runs = [fit.Run(path, "noise.sp", text) for path, text in pending[:3]]
         parameters = fit.fit(folder, header, netlist, corner)
         card = fit.model_card(parameters)
         results = []
-        for cdet, ileak in CASES:
-            label = f"{cdet}_{ileak.replace('u', 'ua') if ileak != '0' else '0ua'}"
+        for index, (label, (cdet, ileak)) in enumerate(zip(labels, CASES)):
             model_folder = os.path.join(folder, f"model_{label}")
-            transistor_folder = os.path.join(folder, f"transistors_{label}")
-            os.makedirs(model_folder, exist_ok=True)
-            os.makedirs(transistor_folder, exist_ok=True)
             fit.run_ngspice(model_folder, "noise.sp", MODEL_DECK.format(
                 temp=corner.temp, root=ROOT, card=card, cdet=cdet, ileak=ileak), osdi=[fit.OSDI])
-            fit.run_ngspice(transistor_folder, "noise.sp", transistor_deck(header, netlist, cdet, ileak))
-            results.append((label, enc(model_folder), enc(transistor_folder)))
+            runs[index].finish()
+            if index + 3 < len(pending):
+                runs.append(fit.Run(pending[index + 3][0], "noise.sp", pending[index + 3][1]))
+            results.append((label, enc(model_folder), enc(os.path.join(folder, f"transistors_{label}"))))
     except (MeasureError, OSError, KeyError, ValueError, IndexError, numpy.linalg.LinAlgError) as error:
         print(f"model_noise: {error}", file=sys.stderr)
         return 1
