@@ -140,11 +140,191 @@ gives the worst value there, or the range over the row's conditions (Cdet
 comes from. Every transistor row simulates the drawn core from its
 extracted layout (capacitance only) and the shaper, buffer and bias bank
 from their schematics with junction areas and estimated wire loads. Stretch
-rows gate nothing. The last three rows judge the model.
+rows gate nothing. The rows ``model_agreement``, ``loop_separation`` and
+``model_noise_agreement`` judge the model. The last three rows are the
+project's own: ``leakage_fall_settle`` holds a falling leakage to the 20 us
+of the baseline rows, and the other two are described with the model.
 
 .. results begin
 
-(written from the CI run)
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - source
+     - status
+   * - enc_10pf
+     - ≤ 1200 e rms
+     - 897
+     - 794
+     - 1019
+     - transistors, core extracted
+     - pass
+   * - enc_10pf_1ua
+     - ≤ 1800 e rms
+     - 1119
+     - 1037
+     - 1227
+     - transistors, core extracted
+     - pass
+   * - enc_10pf_stretch (stretch)
+     - ≤ 900 e rms
+     - 897
+     - 794
+     - 1019
+     - transistors, core extracted
+     - stretch, gates nothing
+   * - charge_gain
+     - ≥ 35 and ≤ 70 mV/MIP
+     - 45.7 to 58.3
+     - 41.4 to 53.2
+     - 40.5 to 54.9
+     - transistors, core extracted
+     - pass
+   * - peaking_time
+     - ≥ 38 and ≤ 65 ns
+     - 45.5 to 62.8
+     - 44.1 to 59.6
+     - 45.9 to 62.5
+     - transistors, core extracted
+     - pass
+   * - linearity
+     - ≤ 2 %
+     - 0.274
+     - 0.212
+     - 0.519
+     - transistors, core extracted
+     - pass
+   * - linearity_4mip (stretch)
+     - ≤ 2 %
+     - 0.616
+     - 0.418
+     - 1.23
+     - transistors, core extracted
+     - stretch, gates nothing
+   * - baseline_shift
+     - ≤ 10 mV
+     - 0.0626 to 0.114
+     - 0.0489 to 0.0546
+     - 0.042 to 0.0447
+     - transistors, core extracted
+     - pass
+   * - baseline_settle
+     - ≤ 20 us
+     - 5.66 to 7.42
+     - 9.5 to 15
+     - 2.38 to 2.54
+     - transistors, core extracted
+     - pass
+   * - startup_settle
+     - ≤ 20 us
+     - 3.09 to 7.12
+     - 10.7 to 11.2
+     - 1.69 to 4.37
+     - transistors, core extracted
+     - pass
+   * - startup_settle_ramps
+     - ≤ 20 us
+     - 1.65 to 9.46
+     - 5.3 to 14.1
+     - 1.13 to 6.75
+     - transistors, core extracted
+     - pass
+   * - startup_settle_low_leakage
+     - ≤ 20 us
+     - 2.76
+     - 3.72
+     - 4.63
+     - transistors, core extracted
+     - pass
+   * - preamp_phase_margin
+     - ≥ 55 deg
+     - 66 to 84.3
+     - 65.5 to 91.9
+     - 65 to 87.5
+     - transistors, core extracted
+     - pass
+   * - comp_phase_margin
+     - ≥ 60 deg
+     - 77.6 to 89.7
+     - 75 to 89.2
+     - 81.7 to 100
+     - transistors, core extracted
+     - pass
+   * - fast_path_phase_margin
+     - ≥ 60 deg
+     - 69.7 to 77.3
+     - 68.2 to 76.7
+     - 64 to 74.9
+     - transistors, core extracted
+     - pass
+   * - shaper_phase_margin
+     - ≥ 60 deg
+     - 78.7
+     - 85.7
+     - 73.5
+     - transistors, core extracted
+     - pass
+   * - mismatch_yield
+     - ≥ 0.95
+     - n/a
+     - n/a
+     - n/a
+     - transistors, core extracted
+     - pass
+   * - power
+     - ≤ 1 mW
+     - 0.642
+     - n/a
+     - n/a
+     - transistors, core extracted
+     - pass
+   * - channel_function_tt
+     - ≥ 35 and ≤ 70 mV
+     - 54.3
+     - n/a
+     - n/a
+     - transistors, core extracted
+     - pass
+   * - channel_function
+     - ≥ 35 and ≤ 70 mV
+     - 54.3
+     - 45.9
+     - 52.4
+     - transistors, core extracted
+     - pass
+   * - model_agreement
+     - ≤ 3 %
+     - 0.158
+     - 0.616
+     - 1.02
+     - model, fitted to the blocks, against the transistor channel
+     - pass
+   * - leakage_fall_settle
+     - ≤ 20 us
+     - 10.4 to 13.3
+     - 10.2 to 13.1
+     - 5.87 to 7.48
+     - transistors, core extracted
+     - pass
+   * - loop_separation
+     - ≥ 4 times
+     - 7.78
+     - 5.38
+     - 8.47
+     - model, fitted to the blocks
+     - pass
+   * - model_noise_agreement
+     - ≤ 10 %
+     - 3.23
+     - 2.06
+     - 4.49
+     - model against the transistor channel
+     - pass
 
 .. results end
 
@@ -169,13 +349,13 @@ ratios, from the parameters that the model bench fits at 5 uA:
      - ss_cold
      - ff_hot
    * - C1/(Gm1 gm3 Rf) over Rf Cf (``loop_separation``)
-     - see table
-     - see table
-     - see table
+     - 7.78
+     - 5.38
+     - 8.47
    * - C1/gm3 over 2 Cf/Gm1 (the APVD_DC form)
-     - RATIO_TT
-     - RATIO_SS
-     - RATIO_FF
+     - 0.37
+     - 0.59
+     - 0.37
 
 The APVD_DC form stays below 1, so the channel does not meet the
 specification's rule as it is written. With the pair no longer discharging
@@ -199,9 +379,10 @@ preamplifier's rise, which delays and lowers the peak.
 
 .. image:: enc_cdet.png
 
-ENC against detector capacitance, from the transistors (the noise bench at
-10 pF and the ``model_noise`` bench at 5, 10 and 20 pF) and from the model
-(dashed). The model's record from 2 to 30 pF is in the records.
+ENC against detector capacitance at 5, 10 and 20 pF, from the transistors
+(the ``model_noise`` bench, which repeats the noise bench's 10 pF figures)
+and from the model fitted at the same corner (dashed). The model's record
+from 2 to 30 pF is in the records.
 
 .. image:: linearity.png
 
@@ -231,7 +412,25 @@ described in the model document. Its agreement at the three corners is in
 the table above (``model_agreement`` and ``model_noise_agreement``), and the
 records too long for CI (a slow leakage ramp, pile-up from random hits,
 linearity from 0.1 to 6 MIP and ENC from 2 to 30 pF) were run on it with
-``make records``.
+``make records`` and are written up in the records document. In short, from
+the model fitted at tt:
+
+* A leakage ramp from 0 to 5 uA over 2 ms keeps the baseline within
+  1.41 mV and the gain within 52.5 to 55.0 mV/MIP. Below about 0.4 uA the
+  slow pair cannot move C1 as fast as the ramp asks, so ``pre`` sags up to
+  163 mV below VCON, close to the fast sink's edge, and the gain dips by
+  about 4 %. A user whose leakage rises faster than about 2.5 nA/us from
+  near zero should expect this.
+* With random 1 MIP hits the mean baseline moves by less than 1.5 mV up
+  to 5 MHz, but its spread grows from 4.5 mV rms at 0.1 MHz to 27.5 mV rms
+  at 5 MHz, and the mean gain loss from 0.8 % to 7.7 %. A hit 0.2 to 1 us
+  after another sits in its undershoot and reads 5 to 16 % low.
+* The deviation from a straight line is 0.25 % up to 3 MIP, 0.52 % up to
+  4 MIP and 1.4 % up to 6 MIP, where the model's compression is used
+  beyond its fit.
+* The ENC runs from 434 e at 2 pF (ss_cold, 0 uA) to 2470 e at 30 pF
+  (ff_hot, 1 uA), and at tt without leakage from 464 e at 2 pF to 2087 e
+  at 30 pF.
 
 Departures from the 5 V original
 --------------------------------
@@ -288,11 +487,39 @@ Open items
 ----------
 
 Each open item is listed in ``signoff/pending`` with its reason and stays
-printed by CI:
+printed by CI. Every row of the specification is met at the three corners.
+One case outside the locked corners stays open:
 
-OPEN_ITEMS
+Peaking time at the hot crossings
+   At 20 pF the peaking time reads 66.5 to 71.1 ns against 65 ns where
+   slow or skewed transistors meet 70 C at 1.08 V, and where fast
+   transistors meet wcs passives at 1.32 V and 70 C (``make crossings`` of
+   commit ``5e00b67``, extracted core). The poly and MIM spread of the CR
+   constant and the slower preamplifier rise when hot add up to more than
+   the window, and eight shaper variants, recorded in the design failure
+   notes, did not close it. The locked corners are met with 2.2 ns to
+   spare.
 
 Runs
 ----
 
-RUNS
+.. list-table::
+   :header-rows: 1
+
+   * - figures
+     - run
+     - source
+   * - specification table, loop ratios, curves
+     - ``bash .ci/run`` of commit ``ef0be26`` on a clean clone with an
+       empty HOME (8 cores, 22 minutes), which ran ``signoff run`` on
+       both configurations
+     - transistors with the core extracted, and the model where marked
+   * - records
+     - ``make records`` at commit ``ef0be26``
+     - model
+   * - crossings
+     - ``make crossings`` at commit ``5e00b67``
+     - transistors with the core extracted
+   * - layout picture
+     - ``make plot``
+     - the layout scripts
