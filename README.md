@@ -17,9 +17,9 @@ gyrstrip is one DC-coupled readout channel for silicon microstrip sensors, in IH
 
 ## Results
 
-The table is written by `python3 tools/results_table.py build/signoff/gyrstrip README.md` from the report of the `signoff run signoff/gyrstrip.toml` named below. Every row simulates the channel with both cells of the core, `gyr_preamp` and `gyr_comp`, extracted from their layouts by Magic (capacitance only), and the shaper, buffer and bias bank from their schematics with junction areas and estimated wire loads. The netlist column gives signoff's own name for the netlist of each row, which is "schematic" here because three blocks have no layout, and the run's notes list them. Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0, 0.1, 1 and 5 uA, ramps of 1, 10 and 100 us, as the row names them). Stretch rows gate nothing. The last three rows judge the behavioural model: `model_agreement` compares its 1 MIP peak with the transistor channel's, `loop_separation` is the project's own row on the fitted compensation (C1/(Gm1 gm3 Rf) over Rf Cf at 5 uA), and `model_noise_agreement` is the project's own row on its ENC against the transistors'.
+The table is written by `python3 tools/results_table.py build/signoff/gyrstrip README.md` from the report of the `signoff run signoff/gyrstrip.toml` named below. Every row simulates the channel with both cells of the core, `gyr_preamp` and `gyr_comp`, extracted from their layouts by Magic (capacitance only), and the shaper, buffer and bias bank from their schematics with junction areas and estimated wire loads. The netlist column gives signoff's own name for the netlist of each row, which is "schematic" here because three blocks have no layout, and the run's notes list them. Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0, 0.1, 1 and 5 uA, ramps of 1, 10 and 100 us, as the row names them). Stretch rows gate nothing. Three rows judge the behavioural model: `model_agreement` compares its 1 MIP peak with the transistor channel's, `loop_separation` holds the fitted compensation (C1/(Gm1 gm3 Rf) over Rf Cf at 5 uA), and `model_noise_agreement` its ENC against the transistors'. The last three rows are the project's own, and `leakage_fall_settle` holds a leakage falling from 5 uA to 0 to the 20 us of the baseline rows.
 
-The run is the `bash .ci/run` of commit `5ceb234` on a clean clone with an empty HOME (8 cores, 23 minutes). `signoff/gyr_core.toml` gave SIGNOFF PASS and `signoff/gyrstrip.toml` SIGNOFF OPEN, since every row that failed is listed in `signoff/pending`.
+The run is the `bash .ci/run` of commit `ef0be26` on a clean clone with an empty HOME (8 cores, 22 minutes). 69 pytest tests passed, and both `signoff/gyr_core.toml` and `signoff/gyrstrip.toml` gave SIGNOFF PASS. The one item left in `signoff/pending` is a case outside the locked corners (the peaking time at the hot crossings), which no check of these configurations judges.
 
 <!-- results begin -->
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
@@ -27,38 +27,52 @@ The run is the `bash .ci/run` of commit `5ceb234` on a clean clone with an empty
 | enc_10pf | ≤ 1200 e rms | 897 | 794 | 1019 | schematic | pass |
 | enc_10pf_1ua | ≤ 1800 e rms | 1119 | 1037 | 1227 | schematic | pass |
 | enc_10pf_stretch (stretch) | ≤ 900 e rms | 897 | 794 | 1019 | schematic | stretch, gates nothing |
-| charge_gain | ≥ 35 and ≤ 70 mV/MIP | 45.8 to 58.3 | 41.5 to 53.2 | 40.6 to 55 | schematic | pass |
-| peaking_time | ≥ 38 and ≤ 65 ns | 45.5 to 62.7 | 44 to 59.6 | 45.8 to 62.4 | schematic | pass |
-| linearity | ≤ 2 % | 0.268 | 0.202 | 0.521 | schematic | pass |
-| linearity_4mip (stretch) | ≤ 2 % | 0.628 | 0.429 | 1.25 | schematic | stretch, gates nothing |
-| baseline_shift | ≤ 10 mV | 0.0564 to 0.0605 | 0.0371 to 0.046 | 0.0421 to 0.0447 | schematic | pass |
-| baseline_settle | ≤ 20 us | 5.74 to 9.78 | 10.9 to 17.3 | 2.38 to 2.53 | schematic | pass |
-| startup_settle | ≤ 20 us | 19.7 to 19.8 | 11.2 to 13.1 | 19 | schematic | pass |
-| startup_settle_ramps | ≤ 20 us | 1.64 to 24.4 | 5.52 to 16.3 | 1.13 to 23.7 | schematic | fail |
-| startup_settle_low_leakage | ≤ 20 us | 19.8 | 3.72 | 19 | schematic | pass |
-| preamp_phase_margin | ≥ 55 deg | 65.8 to 84.3 | 65.3 to 91.9 | 64.8 to 87.5 | schematic | pass |
+| charge_gain | ≥ 35 and ≤ 70 mV/MIP | 45.7 to 58.3 | 41.4 to 53.2 | 40.5 to 54.9 | schematic | pass |
+| peaking_time | ≥ 38 and ≤ 65 ns | 45.5 to 62.8 | 44.1 to 59.6 | 45.9 to 62.5 | schematic | pass |
+| linearity | ≤ 2 % | 0.274 | 0.212 | 0.519 | schematic | pass |
+| linearity_4mip (stretch) | ≤ 2 % | 0.616 | 0.418 | 1.23 | schematic | stretch, gates nothing |
+| baseline_shift | ≤ 10 mV | 0.0626 to 0.114 | 0.0489 to 0.0546 | 0.042 to 0.0447 | schematic | pass |
+| baseline_settle | ≤ 20 us | 5.66 to 7.42 | 9.5 to 15 | 2.38 to 2.54 | schematic | pass |
+| startup_settle | ≤ 20 us | 3.09 to 7.12 | 10.7 to 11.2 | 1.69 to 4.37 | schematic | pass |
+| startup_settle_ramps | ≤ 20 us | 1.65 to 9.46 | 5.3 to 14.1 | 1.13 to 6.75 | schematic | pass |
+| startup_settle_low_leakage | ≤ 20 us | 2.76 | 3.72 | 4.63 | schematic | pass |
+| preamp_phase_margin | ≥ 55 deg | 66 to 84.3 | 65.5 to 91.9 | 65 to 87.5 | schematic | pass |
 | comp_phase_margin | ≥ 60 deg | 77.6 to 89.7 | 75 to 89.2 | 81.7 to 100 | schematic | pass |
-| fast_path_phase_margin | ≥ 60 deg | 69.7 to 77.5 | 68.2 to 76.7 | 64.4 to 75.1 | schematic | pass |
+| fast_path_phase_margin | ≥ 60 deg | 69.7 to 77.3 | 68.2 to 76.7 | 64 to 74.9 | schematic | pass |
 | shaper_phase_margin | ≥ 60 deg | 78.7 | 85.7 | 73.5 | schematic | pass |
 | mismatch_yield | ≥ 0.95 | n/a | n/a | n/a | schematic | pass |
 | power | ≤ 1 mW | 0.642 | n/a | n/a | schematic | pass |
-| channel_function_tt | ≥ 35 and ≤ 70 mV | 55 | n/a | n/a | schematic | pass |
-| channel_function | ≥ 35 and ≤ 70 mV | 55 | 48.4 | 52.4 | schematic | pass |
-| model_agreement | ≤ 3 % | not measured | not measured | not measured | none | fail |
+| channel_function_tt | ≥ 35 and ≤ 70 mV | 54.3 | n/a | n/a | schematic | pass |
+| channel_function | ≥ 35 and ≤ 70 mV | 54.3 | 45.9 | 52.4 | schematic | pass |
+| model_agreement | ≤ 3 % | 0.158 | 0.616 | 1.02 | schematic | pass |
+| leakage_fall_settle | ≤ 20 us | 10.4 to 13.3 | 10.2 to 13.1 | 5.87 to 7.48 | schematic | pass |
+| loop_separation | ≥ 4 times | 7.78 | 5.38 | 8.47 | schematic | pass |
+| model_noise_agreement | ≤ 10 % | 3.23 | 2.06 | 4.49 | schematic | pass |
 <!-- results end -->
 
-The mismatch row is the share of 40 fixed-seed samples at ss_cold that hold the gain at 5 and 20 pF and keep `pre` within 60 mV of VCON at 5 uA, which the bench reaches by a leakage step from no leakage. All 40 samples passed, with offsets of 2.2 to 17.9 mV and gains of 40.9 to 53.7 mV/MIP. Power is read at the channel's own pins. The phase margins are the lower of two runs, with the 127 other channels on the shared rail moving with this one and held still. The open rows are listed with their reasons in `signoff/pending`, and `doc/design_review.rst` gives the review findings with the runs that cover them.
+The mismatch row is the share of 40 fixed-seed samples at ss_cold that hold the gain at 5 and 20 pF and keep `pre` within 60 mV of VCON at 5 uA, which the bench reaches by a leakage step from no leakage. All 40 samples passed, with offsets of 0.29 to 16.9 mV and gains of 40.9 to 53.7 mV/MIP. Power is read at the channel's own pins. The phase margins are the lower of two runs, with the 127 other channels on the shared rail moving with this one and held still. The open rows are listed with their reasons in `signoff/pending`, and `doc/design_review.rst` gives the review findings with the runs that cover them.
 
-The drawn core has its own configuration, `signoff/gyr_core.toml`, with DRC, LVS, extraction, one row on each cell alone and the planted layout fault. Its figures below come from the same CI run (commit `5ceb234`, SIGNOFF PASS) and from the extracted layouts:
+The drawn core has its own configuration, `signoff/gyr_core.toml`, with DRC, LVS, extraction, one row on each cell alone and the planted layout fault. Its figures below come from the same CI run (commit `ef0be26`, SIGNOFF PASS) and from the extracted layouts:
 
 | check or row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | DRC, kit deck | 0 errors on both cells | | | 0 |
-| LVS | match (37 devices and 10 ports in `gyr_preamp`, 57 devices and 6 ports in `gyr_comp`) | | | match |
-| extracted wiring | 3511 fF in `gyr_preamp`, 1251 fF in `gyr_comp` | | | |
+| LVS | match (39 devices and 10 ports in `gyr_preamp`, 57 devices and 6 ports in `gyr_comp`) | | | match |
+| extracted wiring | 3567 fF in `gyr_preamp`, 1255 fF in `gyr_comp` | | | |
 | preamp_open_loop_gain, 100 Hz (extracted) | 70.8 dB | 69.7 dB | 70.1 dB | ≥ 66 dB |
 | comp_max_sink (extracted) | 22.9 uA | 17.4 uA | 27.5 uA | ≥ 5 uA |
 | planted layout fault (replica source on `fb`) | caught by LVS | | | caught |
+
+## Release
+
+`signoff run --release` holds every configuration to the release bars, where nothing may stand open. It was run on the clone of the CI run named above:
+
+| configuration | `signoff run --release` | what stands open |
+|---|---|---|
+| `signoff/gyr_core.toml` | SIGNOFF PASS (DRC, LVS, extraction, both cell rows, the layout fault) | nothing |
+| `signoff/gyrstrip.toml` | SIGNOFF PASS (22 of 22 rows at every corner, both circuit faults caught) | nothing that signoff judges |
+
+The pending list still holds one case outside the locked corners, which no configuration judges: the peaking time at 20 pF reads 66.5 to 71.1 ns against 65 ns where slow, skewed or wcs-loaded transistors meet 70 C (`make crossings` of commit `5e00b67`). Analysis and eight recorded shaper attempts show it out of reach with this shaper, as `signoff/pending` and the design failure notes say. The stretch row `enc_10pf_stretch` is missed at ff_hot (1019 e against 900 e) and gates nothing.
 
 ## Layout
 
@@ -66,11 +80,11 @@ The two cells of the core are drawn by `layout/gyr_preamp.py` and `layout/gyr_co
 
 | cell | width | height | area |
 |---|---|---|---|
-| `gyr_preamp` | 880 um | 55 um | 48,400 um2 |
+| `gyr_preamp` | 908 um | 55 um | 49,940 um2 |
 | `gyr_comp` | 580 um | 55 um | 31,900 um2 |
-| core (both cells side by side) | 1460 um | 55 um | 80,300 um2 |
+| core (both cells side by side) | 1488 um | 55 um | 81,840 um2 |
 
-In the preamplifier `in` enters on the left edge, and `pre`, `pf`, `fb`, `vcon` and the two bias pins leave on the right edge. From left to right the cell holds the cascode and sink gate bypass, the `vdd_pre` decoupling, the input device in its own ntap and ptap rings, the fold-sink degeneration with the reference and follower resistors beside it, the sink reference diode next to the sinks and the cascode (with the bias resistors and gate filters above them), the PMOS load with its reference diode under the two 4.2 pF units of the load gate filter, and the feedback network, where the replica XMRR sits beside XMRF under Cf. The start-up switches of the gate filters and their timer device share a vdd well above the replica, and the timer's two inverters close the cell at the right end above the 0.34 pF timer capacitor XCST.
+In the preamplifier `in` enters on the left edge, and `pre`, `pf`, `fb`, `vcon` and the two bias pins leave on the right edge. From left to right the cell holds the cascode and sink gate bypass, the `vdd_pre` decoupling, the input device in its own ntap and ptap rings, the fold-sink degeneration with the reference and follower resistors beside it, the sink reference diode next to the sinks and the cascode (with the bias resistors and gate filters above them), the PMOS load with its reference diode under the two 4.2 pF units of the load gate filter, and the feedback network, where the replica XMRR sits beside XMRF under Cf. The start-up switches of the gate filters and their timer device share a vdd well above the replica, and the timer's two inverters close the cell at the right end above the 0.34 pF timer capacitor XCST, beside XRSL and the 1 pF XCRL that slow the release edge of the filter start.
 
 In the compensation `isink` leaves on the left edge, towards the input, and `pre`, `vcon` and `icomp` enter on the right edge. The devices stand in one row along the bottom with the poly resistors above them, and the three C1 units (98 by 45 um each) cover the left half of the cell with their bottom plates on `vss`. From left to right the row holds:
 
