@@ -70,7 +70,7 @@ The drawn core has its own configuration, `signoff/gyr_core.toml`, with DRC, LVS
 | configuration | `signoff run --release` | what stands open |
 |---|---|---|
 | `signoff/gyr_core.toml` | SIGNOFF PASS (DRC, LVS, extraction, both cell rows, the layout fault) | nothing |
-| `signoff/gyrstrip.toml` | SIGNOFF PASS (22 of 22 rows at every corner, both circuit faults caught) | nothing that signoff judges |
+| `signoff/gyrstrip.toml` | SIGNOFF PASS (22 of 22 spec items at every corner, both circuit faults caught) | nothing that signoff judges |
 
 The pending list still holds one case outside the locked corners, which no configuration judges: the peaking time at 20 pF reads 66.5 to 71.1 ns against 65 ns where slow, skewed or wcs-loaded transistors meet 70 C (`make crossings` of commit `5e00b67`). Analysis and eight recorded shaper attempts show it out of reach with this shaper, as `signoff/pending` and the design failure notes say. The stretch row `enc_10pf_stretch` is missed at ff_hot (1019 e against 900 e) and gates nothing.
 
