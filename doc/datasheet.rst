@@ -14,6 +14,11 @@ a 5 V process to a supply of 1.08 to 1.32 V.
 How it works
 ------------
 
+Device sizes in this section are those of the schematic. The levels quoted
+(the output baseline, the fast sink's edge, the move of C1 per hit) come
+from the block benches of the model bench in the CI run named under Runs,
+with the core extracted.
+
 ::
 
                  vdd_pre                          vdd

@@ -999,6 +999,21 @@ Railed reference hits with the extracted compensation
    0.19 % (``signoff sim signoff/gyrstrip.toml mismatch --corner ss_cold
    --samples 0`` and ``linearity --corner ss_cold``, extracted core).
 
+CI over 30 minutes
+   With the model benches and the leakage fall bench added, the clean-clone
+   CI of commit ``1b6b524`` took 32 min 38 s, its spec check 28 min. The
+   fits ran their long block transient with a 1 ns step ceiling (ngspice's
+   default for ``tran 1n 10u``), ran the block bench twice, and the
+   transistor runs waited for the fit, while the linearity and baseline
+   decks held 1 and 2 ns ceilings over tens of microseconds without hits.
+   The fits now take a 5 ns ceiling and the operating point alone first,
+   the transistor runs go beside the fit, and the long decks take 5 to
+   10 ns, where the hit finder interpolates the peak. Linearity at tt moved
+   from 0.268 to 0.274 %. With a 10 ns ceiling the default truncation
+   tolerance read the transistor peak of the model bench 1.2 % high, and
+   ``trtol=1`` brings it within 0.02 % of a 5 ns ceiling. The CI of commit
+   ``ef0be26`` took 21 min 48 s.
+
 Model
 -----
 

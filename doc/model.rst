@@ -17,6 +17,11 @@ bank and the supplies are not modelled, so the model holds the operating
 point of the corner it was fitted at. Every parameter comes from the
 parameter fit at one corner, which writes the card above.
 
+The example values in this document (such as the 10 uA at which the fast
+sink levels off, or the band-pass quality near 0.73) come from the fit at
+tt in the CI run of commit ``ef0be26``, on the extracted core, unless a
+paragraph names another run.
+
 Equations
 ---------
 

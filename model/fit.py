@@ -666,19 +666,25 @@ def transistor_peak(folder, run):
     return settled_peak(folder, "channel.dat", "v(xchannel.pre)")
 
 
+def signoff_inputs():
+    """Run folder, header and netlist that signoff hands a command bench, and the compiled model."""
+    folder = os.environ["SIGNOFF_DIR"]
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
+    if not os.path.exists(OSDI):
+        raise MeasureError(f"{OSDI} is missing; make model builds it")
+    return folder, header, netlist
+
+
 def main(arguments):
     loop_only = arguments == ["--loop"]
     if arguments and not loop_only:
         print("usage: fit.py [--loop]", file=sys.stderr)
         return 2
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = handle.read()
-        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-            netlist = handle.read()
-        if not os.path.exists(OSDI):
-            raise MeasureError(f"{OSDI} is missing; make model builds it")
+        folder, header, netlist = signoff_inputs()
         corner = Corner()
 
         # The transistor channel needs nothing from the fit, so it runs

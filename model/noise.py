@@ -6,7 +6,6 @@ use the noise bench's deck and measure: .noise at out, and the 1 MIP peak of
 a transient.
 """
 
-import math
 import os
 import sys
 
@@ -84,13 +83,7 @@ def enc(folder):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = handle.read()
-        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-            netlist = handle.read()
-        if not os.path.exists(fit.OSDI):
-            raise MeasureError(f"{fit.OSDI} is missing; make model builds it")
+        folder, header, netlist = fit.signoff_inputs()
         corner = fit.Corner()
 
         # The transistor runs need nothing from the fit, so three of them at
