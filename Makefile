@@ -9,11 +9,11 @@ PYTHON_EXE ?= python3
 .PHONY: sim bench test pytest signoff pending lock rail-check crossings crossing-runs clean gds plot model datasheet-plots records
 
 # the whole channel at tt, with its figures
-sim:
+sim: gds model
 	signoff sim signoff/gyrstrip.toml channel --corner tt
 
 # one bench at one corner while designing
-bench:
+bench: gds model
 	signoff sim signoff/gyrstrip.toml $(BENCH) --corner $(CORNER)
 
 # what CI runs
@@ -66,7 +66,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings/crossing
 CROSSING_BENCHES := loop fast_loop pulse shaper_loop power
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
 
-crossings:
+crossings: gds model
 	rm -rf build/crossings
 	$(MAKE) -j3 crossing-runs
 	python3 benches/crossings/tables.py build/crossings doc/crossings.rst

@@ -1,4 +1,4 @@
-* gyr_bias DC bench: diode loads, pin sweeps, shaper codes
+gyr_bias DC bench: diode loads, pin sweeps, shaper codes
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ

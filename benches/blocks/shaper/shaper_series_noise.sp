@@ -1,4 +1,4 @@
-* gyr_shaper and gyr_buffer, ENC per unit of series noise at pf
+gyr_shaper and gyr_buffer, ENC per unit of series noise at pf
 
 * corner (ss_cold: mos_ss res_wcs cap_wcs 1.08 V -20 C, ff_hot: mos_ff res_bcs cap_bcs 1.32 V 70 C)
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -9,7 +9,7 @@
 
 .include ../../../cells/gyr_shaper.spice
 .include ../../../cells/gyr_buffer.spice
-.include preamp_stand_in.inc
+.include shaper_bench.inc
 
 .options method=gear reltol=1e-4
 .param mip=1

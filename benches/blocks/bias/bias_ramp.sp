@@ -1,4 +1,4 @@
-* gyr_bias start-up bench: 10 us supply ramp with ibias, then a code change
+gyr_bias start-up bench: 10 us supply ramp with ibias, then a code change
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
