@@ -16,8 +16,13 @@
 
 Vboard board 0 PWL(0 {vboard_start} {ramp_time} {vdd})
 
-xsensor in far 0 strip_sensor cdet={sensor_cdet}
-xleakage far 0 strip_leakage ileak={leak_dc} noise_copy={leak_noise}
+* strip return, at the board's vdd_pre (1) or vss (0)
+.param strip_return_pre=1
+Rreturn_pre strip_return board_pre {1m + (1 - strip_return_pre)*1e12} noisy=0
+Rreturn_vss strip_return board_vss {1m + strip_return_pre*1e12} noisy=0
+
+xsensor in far strip_return strip_sensor cdet={sensor_cdet}
+xleakage far strip_return strip_leakage ileak={leak_dc} noise_copy={leak_noise}
 Ileak 0 leak_node PWL(0 0 {leak_step_time} 0 {leak_step_time + 10n} {leak_step})
 Vleak leak_node far 0
 Vq qnode far 0

@@ -161,6 +161,42 @@ def pulse_response(time, vout, start, centre, window):
     return amplitude, peak_time - centre
 
 
+# Supply steps
+
+def step_edges(time, series, fraction=0.5):
+    """Start and size of the one step in a source's voltage.
+
+    The start is the first sample past `fraction` of the way from the first
+    value to the last. Raises when the source never steps.
+    """
+    if len(time) != len(series) or len(time) < 2:
+        raise MeasureError("time and series must be equal lists of two or more points")
+    size = series[-1] - series[0]
+    if size == 0:
+        raise MeasureError("the source never steps")
+    level = series[0] + fraction * size
+    for moment, value in zip(time, series):
+        if (value - level) * size >= 0:
+            return moment, size
+    raise MeasureError("the source never passes half its step")
+
+
+def largest_excursion(time, values, start, end, before=300e-9, gap=20e-9):
+    """Largest signed departure within [start, end] from the mean level ahead of `start`.
+
+    The level is the mean from `before` to `gap` ahead of `start`, so that
+    the edge itself stays out of it.
+    """
+    reference = mean_between(time, values, start - before, start - gap)
+    worst = None
+    for moment, value in zip(time, values):
+        if start <= moment <= end and (worst is None or abs(value - reference) > abs(worst)):
+            worst = value - reference
+    if worst is None:
+        raise MeasureError(f"no samples between {start:.3e} and {end:.3e} s")
+    return worst
+
+
 # Linearity
 
 def linear_fit(xs, ys):

@@ -17,6 +17,7 @@ from measure import (  # noqa: E402
     enc_electrons,
     noise_contributions,
     find_hits,
+    largest_excursion,
     linearity_deviation,
     mean_between,
     phase_margin,
@@ -24,6 +25,7 @@ from measure import (  # noqa: E402
     read_complex_table,
     read_table,
     settle_time,
+    step_edges,
     tian_loop_gain,
 )
 
@@ -31,6 +33,9 @@ PEAK_WINDOW = 400e-9
 HIT_GUARD = 3e-6
 CHECK_TOLERANCE = 0.10
 BAND = 10e-3
+STEP_WINDOW = 3e-6
+STEP_GAP = 50e-9
+SUPPLY_COLUMNS = ("v(out)", "v(vss)", "i(vq)", "v(board_dec)", "v(board_pre)", "v(board_vdd)", "v(board_vss)")
 
 
 def transient(folder, name, columns=("v(out)", "i(vq)")):
@@ -245,6 +250,41 @@ def mismatch(folder):
             ("offset_mv", offset_mv)]
 
 
+def supply_steps(table):
+    """Reference gain (V/MIP) and MIP per mV of each path's step in one supply_rejection record."""
+    time = table["time"]
+    out = [value - ground for value, ground in zip(table["v(out)"], table["v(vss)"])]
+    sources = {
+        "vdd_pre": [pad - board for pad, board in zip(table["v(board_pre)"], table["v(board_dec)"])],
+        "vdd": [pad - board for pad, board in zip(table["v(board_vdd)"], table["v(board_dec)"])],
+        "vss": table["v(board_vss)"],
+    }
+    steps = sorted((*step_edges(time, series), path) for path, series in sources.items())
+    charge, amplitude, _peaking, start = single_hit({"time": time, "v(out)": out, "i(vq)": table["i(vq)"]})
+    if amplitude <= 0:
+        raise MeasureError("the reference hit does not rise at out")
+    if start + HIT_GUARD > steps[0][0]:
+        raise MeasureError("the reference hit must settle before the first supply step")
+    volts_per_mip = amplitude / charge
+    figures = {}
+    for index, (moment, size, path) in enumerate(steps):
+        end = steps[index + 1][0] - STEP_GAP if index + 1 < len(steps) else time[-1]
+        if end - moment < STEP_WINDOW:
+            raise MeasureError(f"the {path} step leaves under {STEP_WINDOW * 1e6:g} us to the next edge")
+        excursion = largest_excursion(time, out, moment, end)
+        figures[path] = abs(excursion) / volts_per_mip / abs(1e3 * size)
+    return volts_per_mip, figures
+
+
+def supply_rejection(folder):
+    figures = []
+    for prefix, name in (("", "supply_pre_return.dat"), ("vss_return_", "supply_vss_return.dat")):
+        volts_per_mip, paths = supply_steps(transient(folder, name, SUPPLY_COLUMNS))
+        figures += [(f"{prefix}{path}_mip_per_mv", paths[path]) for path in ("vdd_pre", "vdd", "vss")]
+        figures.append((f"{prefix}gain_mv_per_mip", 1e3 * volts_per_mip))
+    return figures
+
+
 BENCHES = {
     "pulse": pulse,
     "noise": noise,
@@ -257,6 +297,7 @@ BENCHES = {
     "power": power,
     "channel": channel,
     "mismatch": mismatch,
+    "supply_rejection": supply_rejection,
 }
 
 
