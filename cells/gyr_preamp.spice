@@ -82,6 +82,10 @@ XMBN vss ipre_n vss vss sg13_lv_nmos w=200u l=5u ng=20 ad=38p as=38p pd=208u ps=
 XMBP vdd ipre_p vdd vdd sg13_lv_pmos w=50u l=5u ng=5 ad=9.5p as=9.5p pd=52u ps=52u $ holds the PMOS cascode gate
 
 * supply decoupling
-XMDC vss vdd_pre vss vss sg13_lv_nmos w=800u l=5u ng=80 ad=152p as=152p pd=810u ps=810u $ 50 pF, short fingers
+* The decoupling returns to the cascode gate rather than to vss. ipre_n,
+* and with it fold, then follows vdd_pre at high frequency, so a step on
+* either supply path no longer moves in against the strip through the Cgd
+* of XM1, and the 128 channels hold no 6.4 nF between vdd_pre and vss.
+XMDC ipre_n vdd_pre ipre_n vss sg13_lv_nmos w=800u l=5u ng=80 ad=152p as=152p pd=810u ps=810u $ 50 pF, short fingers
 
 .ends gyr_preamp

@@ -41,9 +41,9 @@ for y in (27.5, 40.0):
 # substrate ties above the capacitor rows (latch-up distance)
 tap(draw, "ptap1", 0.5, 50.6, 189.0, "vss", 1.25)
 
-# vdd_pre decoupling, four rows
+# vdd_pre decoupling onto the cascode gate, four rows
 for y in (2.5, 15.0, 27.5, 40.0):
-    mos(draw, "nmos", 81.0, y, 200, 5, 20, d="vss", g="vdd_pre", s="vss")
+    mos(draw, "nmos", 81.0, y, 200, 5, 20, d="ipre_n", g="vdd_pre", s="ipre_n")
 
 # input device in an ntap ring (vdd_pre) inside a ptap ring (vss)
 x1, y1 = 197.5, 4.5
