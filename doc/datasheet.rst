@@ -91,7 +91,8 @@ Pins
      - shaper current code, static
    * - ``vdd_pre``
      - supply
-     - the input device and its 50 pF of decoupling
+     - the input device and its 50 pF of decoupling, which returns to the
+       cascode gate
    * - ``vdd``
      - supply
      - every other block
@@ -369,6 +370,86 @@ is the one that keeps the slow loop clear of the preamplifier, which the
 compensation loop's phase margin confirms. This is listed below among the
 departures.
 
+Supply rejection
+----------------
+
+The input node sits one source-gate drop below the chip's ``vdd_pre``, so
+the strip reads any move of ``vdd_pre`` against its own return as charge,
+Cdet times the move. At 10 pF that is 2.6 MIP for every millivolt. The
+sensor's return (the backplane decoupling and the guard ring) must
+therefore be referred to the board's ``vdd_pre``, where its trace leaves
+the board decoupling, and never to the board's ground. Note that this also
+holds for the bias supply of the sensor, whose decoupling must return to
+``vdd_pre``. Every bench returns the strip there.
+
+The ``supply_rejection`` bench steps one board path at a time by 1 mV with
+a 10 ns edge, at 10 pF and 1 uA, and reads the largest excursion of ``out``
+against the ``vss`` pin. Its figure is that excursion over the 1 MIP
+reference hit of the same run, in MIP per mV. Both returns are run. The
+table gives the figures of commit ``a7746a2`` with the core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - path stepped
+     - return
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``vdd_pre``
+     - ``vdd_pre``
+     - 0.152
+     - 0.238
+     - 0.136
+   * - ``vdd``
+     - ``vdd_pre``
+     - 0.120
+     - 0.156
+     - 0.115
+   * - ``vss``
+     - ``vdd_pre``
+     - 0.083
+     - 0.096
+     - 0.090
+   * - ``vdd_pre``
+     - ``vss``
+     - 2.78
+     - 2.20
+     - 2.76
+   * - ``vdd``
+     - ``vss``
+     - 0.120
+     - 0.155
+     - 0.116
+   * - ``vss``
+     - ``vss``
+     - 2.62
+     - 2.77
+     - 2.57
+
+The project's rows hold each path with the strip on ``vdd_pre`` to
+0.1 MIP/mV. The ``vss`` path meets it. The ``vdd_pre`` and ``vdd`` paths
+do not, and stay open in ``signoff/pending``. Both come from the shaper.
+Its PMOS source sits on ``vdd``, while ``pf`` follows ``vdd_pre``, so a
+step of either rail against the other reaches the shaper as a step of
+``pf`` and is amplified by Cc/Cfs. That reads as Cf times the step, about
+0.08 MIP/mV, and the step itself at the shaper node adds to it. On the
+``vdd_pre`` path the input's capacitance to ``vss``-held nodes (about
+0.3 pF of wiring and fold-node overlap) adds a little more. Moving the
+shaper onto ``vdd_pre`` cures both paths but makes the shaper's signal
+current flow in the shared ``vdd_pre`` rail. With all 128 channels hit at
+once the gain then rose by a quarter at 10 pF, which is the oscillation
+hazard that the split supply paths avoid, so the shaper stays on ``vdd``.
+
+The ``vdd_pre`` decoupling (50 pF per channel) returns to the gate of the
+NMOS cascode rather than to ``vss``. The cascode gate and with it the fold
+node then follow ``vdd_pre``, so the input device's gate-drain overlap no
+longer couples ``in`` to ``vss``, and the 128 channels hold no 6.4 nF
+between ``vdd_pre`` and ``vss`` to drag one rail with the other. This took
+the ``vss`` path from 0.180 to 0.083 MIP/mV at tt. At ss_cold the
+capacitor sees only 0.21 V between its gate and channel, so it is barely
+inverted and both its decoupling and the bootstrap are weaker there.
+
 Curves
 ------
 
@@ -493,7 +574,9 @@ Open items
 
 Each open item is listed in ``signoff/pending`` with its reason and stays
 printed by CI. Every row of the specification is met at the three corners.
-One case outside the locked corners stays open:
+Two of the project's own rows stay open, the rejection of the ``vdd_pre``
+and ``vdd`` paths (section Supply rejection), and one case outside the
+locked corners:
 
 Peaking time at the hot crossings
    At 20 pF the peaking time reads 66.5 to 71.1 ns against 65 ns where

@@ -84,3 +84,19 @@ Shaper feedback and gain
    the RC constant. Cc/Cfs is near 17 (1.56 pF against 92 fF), which puts
    the chain gain near the middle of its window once the poly resistor and
    the quieter preamplifier have taken their share at 20 pF.
+
+Decoupling onto the cascode gate
+   The 50 pF of ``vdd_pre`` decoupling in each channel has its gate on
+   ``vdd_pre`` and its channel on ``ipre_n``, the gate of the NMOS cascode,
+   rather than on ``vss``. The fold node then follows ``vdd_pre`` at high
+   frequency, so a step on the ``vss`` path no longer reaches ``in`` through
+   the input device's gate-drain overlap, and the 128 channels no longer tie
+   ``vdd_pre`` to ``vss`` with 6.4 nF. The ``vss`` path read 0.083 instead of
+   0.180 MIP/mV at tt (``supply_rejection`` bench, commit ``a7746a2``,
+   extracted core), and the preamplifier margin with the 127 copies stayed at
+   61.4 degrees or more (``loop`` bench at the three corners, same commit).
+
+Strip returned to ``vdd_pre``
+   The architecture leaves the sensor's return open. The benches return it
+   to the board's ``vdd_pre``, because the input follows that rail, and the
+   datasheet asks the same of the board (section Supply rejection).

@@ -114,6 +114,56 @@ Loop bench stalled on the extracted preamplifier
    pulse, so the startup and baseline benches merged their hits and gave no
    value. A shunt of 1000 TOhm was too weak to help.
 
+Supply steps read as charge
+   A 1 mV step with a 10 ns edge on one board path, at 10 pF and 1 uA, read
+   0.282, 0.126 and 0.180 MIP/mV at ``out`` for the ``vdd_pre``, ``vdd`` and
+   ``vss`` paths with the strip on the board's ``vdd_pre``, and 2.88 and
+   2.70 MIP/mV on the ``vdd_pre`` and ``vss`` paths with the strip on the
+   board's ``vss`` (``supply_rejection`` bench at tt on the circuit of commit
+   ``e5589b6``, in an earlier 42 us record, extracted core). With the strip
+   on ``vss`` the input, which follows ``vdd_pre``, moves against the strip
+   by the whole step, so only the ``vdd_pre`` return can meet the
+   project's 0.1 MIP/mV. Three parts remained. The shaper's source on
+   ``vdd`` reads either supply step against ``pf`` with its gain of about
+   17 (about 0.1 MIP/mV on the ``vdd`` and ``vdd_pre`` paths), ``in`` has
+   about 0.45 pF to nodes held to ``vss`` (the gate-drain overlap of the
+   input device onto the fold node, whose cascode gate was bypassed to
+   ``vss``, and about 76 fF of wiring), and the 128 decoupling capacitors
+   on ``vdd_pre`` delay the chip's ``vdd_pre`` behind the strip by the shared
+   rail's 0.26 Ohm times 6.4 nF. Removing the decoupling alone left 0.229,
+   0.122 and 0.107 MIP/mV. The attempts below were made at tt on
+   hand-edited copies of the flattened deck (extracted netlists edited,
+   leakage applied as DC, 18 us record) on the circuit of commit
+   ``e5589b6``.
+
+   1. The decoupling returned to the cascode gate ``ipre_n`` (gate on
+      ``vdd_pre``, channel on ``ipre_n``), so that the fold node follows
+      ``vdd_pre``: 0.146, 0.118 and 0.082 MIP/mV. Kept. The bench then read
+      0.152, 0.120 and 0.083 at tt and 0.238, 0.156 and 0.096 at ss_cold
+      (commit ``a7746a2``, extracted core), where the capacitor has 0.21 V
+      across it and is barely inverted. The ``vdd_pre`` and ``vdd`` paths
+      still fall short because of the shaper.
+   2. The shaper's supply port joined to ``vdd_pre`` at the channel level,
+      on top of attempt 1: 0.098, 0.017 and 0.081 MIP/mV, but the reference
+      hit read 71.0 against 56.4 mV/MIP. The shaper's signal current (about
+      3 uA peak per MIP) now flows in the shared ``vdd_pre`` rail, and with
+      the 127 copies moving, as for a hit on every channel at once, the
+      chip's ``vdd_pre`` moves against the strip in phase with the hit. With
+      the copies held the gain was 56.3 mV/MIP. This is the positive
+      feedback through the supply that the split paths avoid, and it grows
+      with Cdet, so it was dropped.
+   3. Attempt 2 with the preamplifier's ``vdd`` port also on ``vdd_pre`` and
+      the shaper's load capacitor XCl replaced by a 0.6 pF capacitor to
+      ``vdd_pre``, so that the shaper's signal current closes locally:
+      0.089, 0.001 and 0.088 MIP/mV with 60.2 mV/MIP (7 % of crosstalk at
+      10 pF). No MOS capacitor is inverted between ``sh`` and ``vdd_pre``
+      over the shaper node's range, and a MIM capacitor would add its corner
+      to the RC constant that the peaking-time notes of the shaper already
+      find too wide, so this was not carried into the cells.
+
+   The rows ``supply_rejection_vdd_pre`` and ``supply_rejection_vdd`` stay
+   open in ``signoff/pending`` with the figures of attempt 1.
+
 Compensation
 ------------
 
@@ -1013,6 +1063,13 @@ CI over 30 minutes
    tolerance read the transistor peak of the model bench 1.2 % high, and
    ``trtol=1`` brings it within 0.02 % of a 5 ns ceiling. The CI of commit
    ``ef0be26`` took 21 min 48 s.
+
+Strip return held at ground
+   The sensor model's return port was called ``gnd``. ngspice takes a node
+   of that name for ground even as a subcircuit port, so the strip stayed on
+   node 0 wherever the deck connected it. The port is now ``back``, and the
+   test board returns it to ``vdd_pre`` or ``vss`` at the board through
+   ``strip_return_pre``.
 
 Model
 -----
