@@ -434,8 +434,8 @@ Its PMOS source sits on ``vdd``, while ``pf`` follows ``vdd_pre``, so a
 step of either rail against the other reaches the shaper as a step of
 ``pf`` and is amplified by Cc/Cfs. That reads as Cf times the step, about
 0.08 MIP/mV, and the step itself at the shaper node adds to it. On the
-``vdd_pre`` path the input's capacitance to ``vss``-held nodes (about
-0.3 pF of wiring and fold-node overlap) adds a little more. Moving the
+``vdd_pre`` path the input's capacitance to nodes held to ``vss`` (about
+0.1 pF, mostly wiring) adds a little more. Moving the
 shaper onto ``vdd_pre`` cures both paths but makes the shaper's signal
 current flow in the shared ``vdd_pre`` rail. With all 128 channels hit at
 once the gain then rose by a quarter at 10 pF, which is the oscillation
