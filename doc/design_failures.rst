@@ -162,7 +162,13 @@ Supply steps read as charge
       find too wide, so this was not carried into the cells.
 
    The rows ``supply_rejection_vdd_pre`` and ``supply_rejection_vdd`` stay
-   open in ``signoff/pending`` with the figures of attempt 1.
+   open in ``signoff/pending`` with the figures of attempt 1. At ss_cold the
+   decoupling of attempt 1 is barely inverted. Drawn instead as a PMOS in
+   accumulation (gate on ``vdd_pre``, its well on ``ipre_n``) in the same
+   kind of hand-edited copy at ss_cold (circuit of commit ``a7746a2``), it
+   took the ``vss`` path from 0.092 to 0.050 MIP/mV and the ``vdd_pre``
+   path from 0.234 to 0.188. The cell does not have it yet, because the
+   rows need a well of their own on ``ipre_n`` with its taps.
 
 Compensation
 ------------
