@@ -12,6 +12,8 @@ Iq_reference 0 qnode PULSE(0 {qmip/10n} 14u 1n 1n 9n 1)
 .param step_vdd=1m step_vdd_time=22u
 .param step_vss=1m step_vss_time=26u
 
+* A 2 ns step ceiling read every figure within 3 % of the 5 ns one at tt,
+* at more than twice the run time.
 .control
 set wr_singlescale
 set wr_vecnames
