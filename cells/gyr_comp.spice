@@ -59,8 +59,16 @@ XMNL isink xl vss vss sg13_lv_nmos w=3u l=2u ng=3 ad=0.57p as=0.57p pd=4.1u ps=4
 * little while pre sits at the low rail after a leakage step. After a fast
 * supply ramp the fast sink and the start-up PMOS latch the input low for
 * several microseconds, so MNBE turns the booster off while isink is low.
+* A big hit engages the fast path for well under a microsecond, and a
+* booster that followed x then pumped C1 by tens of millivolts on every
+* such hit. MNBL below MNB therefore takes its gate from x through a 1 us
+* lag, so the booster waits about a microsecond after the fast path
+* engages and still stops as soon as x falls.
 XMNBE bp isink bpn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ wide, little drop at ss_cold
-XMNB bpn x vss vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.38p pd=2.8u ps=2.8u $ equal to MND
+XMNB bpn x bl vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.38p pd=2.8u ps=2.8u $ equal to MND
+XMNBL bl xb vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=1.52p pd=8.8u ps=8.8u $ four times MNB, about 6 mV across it
+XRB x xb vss rhigh w=0.5u l=340u $ 1 MOhm
+XCB xb vss cap_cmim w=26u l=26u $ 1 pF, longer than a big hit at ss_cold
 XMBD bp bp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XMBO c1 bp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XMNBX c1 vss vss vss sg13_lv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.7u ps=5.7u $ cancels booster leakage at ff_hot, wider for its low Vds

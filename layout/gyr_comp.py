@@ -6,7 +6,7 @@ import sys
 from wiring import Drawing, mos, resistor, tap
 
 # Same pitch as gyr_preamp: 55 um high, vss at y = 0 and vdd at the top.
-WIDTH = 580.0
+WIDTH = 590.0
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NMOS_Y = 2.5
 PMOS_Y = 4.5
@@ -19,6 +19,9 @@ nets = ("x", "pb", "t", "q", "r0", "r", "p", "pa", "pa2", "bp", "bpn", "xl", "is
         "tail", "d1", "d2", "d3", "c1", "fl", "vg", "cl", "cd", "y", "dl", "z", "pre", "icomp", "vcon")
 for index, net in enumerate(nets):
     draw.track(net, 16.6 + 1.1 * index)
+# the booster lag and its stack node, under the fast-path tracks
+draw.track("xb", 14.4)
+draw.track("bl", 15.5)
 draw.track("vss", 1.0, 2.0)
 draw.track("vdd", 53.75, 2.5)
 
@@ -107,10 +110,12 @@ x = row(x + 3.0, [("nmos", 1, 2, 1, "x", "icomp", "vss"),
                   ("nmos", 2, 2, 2, "x", "x", "vss"),
                   ("nmos", 1, 2, 1, "isink", "x", "vss"),
                   ("nmos", 3, 2, 3, "isink", "xl", "vss"),
-                  ("nmos", 2, 2, 2, "bpn", "x", "vss"),
+                  ("nmos", 2, 2, 2, "bpn", "x", "bl"),
                   UNIT_DUMMY], group)
+booster = []
 x = row(x, [("nmos", 4, 0.5, 1, "bp", "isink", "bpn"),
-            ("nmos", 2.5, 2, 1, "c1", "vss", "vss")])
+            ("nmos", 2.5, 2, 1, "c1", "vss", "vss"),
+            ("nmos", 8, 2, 2, "bl", "xb", "vss")], booster)
 well_left = x + 1.0
 x = row(well_left + 2.5, [("pmos", 2, 1, 1, "bp", "bp", "vdd"),
                           ("pmos", 2, 1, 1, "c1", "bp", "vdd")])
@@ -190,6 +195,22 @@ xl_gate = group[4]["g"][0]
 folded(x_gate - 0.28 - rl_length, 32.5, rl_length, 4, "x", "xl", stub=xl_gate - x_gate, kind="rhigh")
 
 
+# RB below the tracks, four 85 um rhigh segments. Its x head sits at the
+# first free place right of ROFF, and its xb head on the MNBL gate drop.
+xb_gate = booster[2]["g"][0]
+rb_length = 85.0
+rb_y = 10.0
+rb_top = rb_y + 3 * PITCH + 0.25
+x_y = draw.tracks["x"][0]
+rb_head = 317.6 + rb_length + 0.28
+while any(net != "x" and abs(rb_head - drop_x) < 0.7 and low < x_y + 0.4 and rb_y - 0.2 < high
+          for net, drop_x, low, high in draw.drops):
+    rb_head += 0.05
+if rb_head > xb_gate - 1.0:
+    sys.exit(f"no free place for the RB head left of the MNBL gate at {xb_gate:.2f} um")
+folded(rb_head - 0.28 - rb_length, rb_y, rb_length, 4, "x", "xb", stub=xb_gate - rb_head, kind="rhigh")
+
+
 def mim_bottom(left, length):
     """Metal5 ties from a MIM bottom plate down to the vss track."""
     for xv in range(int(left) + 3, int(left + length) - 2, 6):
@@ -205,6 +226,16 @@ draw.rect("TopMetal1", lag_left - 5.0, xl_y - 2.5, lag_left + 2.0, xl_y + 2.5)
 draw.via(lag_left - 3.5, xl_y, "Metal4", "TopMetal1", columns=2, rows=2)
 draw.track_x["xl"].append(lag_left - 3.5)
 draw.label("TopMetal1", lag_left + 22.5, xl_y, "xl")
+
+# CB right of CL, top plate out to the left onto the xb track
+cb_left = lag_left + 45.0 + 9.0
+xb_y = draw.tracks["xb"][0]
+draw.place("cmim", {"w": "26u", "l": "26u"}, cb_left, 2.0)
+mim_bottom(cb_left, 26.0)
+draw.rect("TopMetal1", cb_left - 6.0, xb_y - 2.5, cb_left + 2.0, xb_y + 2.5)
+draw.via(cb_left - 4.5, xb_y, "Metal4", "TopMetal1", columns=2, rows=2)
+draw.track_x["xb"].append(cb_left - 4.5)
+draw.label("TopMetal1", cb_left + 13.0, xb_y, "xb")
 
 # C1, three MIM units turned to lie along the left half, bottom plates on vss
 gap = 7.0

@@ -418,3 +418,103 @@ def test_phase_wrap_stays_in_range():
         wrapped = measure.phase_wrap(angle)
         assert -math.pi <= wrapped < math.pi
         assert cmath.exp(1j * wrapped) == pytest.approx(cmath.exp(1j * angle))
+
+
+# Large hit
+
+BIG_A, BIG_B = 7e-6, 17e-6
+CHECK_DELAYS = (1e-6, 2e-6, 3e-6, 4e-6)
+
+
+def large_hit_record(folder, bumps=(), gains=None, shift=0.0, undershoot=0.3, checks_after=BIG_B):
+    """A reference hit, 100 MIP hits A and B and 1 MIP checks after B.
+
+    The big pulse undershoots by `undershoot` volts, `bumps` are (delay,
+    MIP) bumps after A, `gains` maps each check delay to its gain relative
+    to the reference, and `shift` moves out after B.
+    """
+    gains = gains or {}
+    step = 2e-9
+    small = [(1e-6, 1.0, 0.050)] + [(checks_after + delay, 1.0, 0.050 * gains.get(delay, 1.0)) for delay in CHECK_DELAYS]
+    time, vout, current = crrc_record(small, 24e-6, step=step)
+    _time, _vout, big = crrc_record([(BIG_A, 100.0, 0.0), (BIG_B, 100.0, 0.0)], 24e-6, step=step)
+    for index, moment in enumerate(time):
+        for start in (BIG_A, BIG_B):
+            local = moment - start - 5.5e-9
+            if local > 0:
+                x = local / TAU
+                vout[index] += 5.0 * x * math.exp(1 - x)
+                vout[index] -= undershoot * (1 - math.exp(-local / 50e-9)) * math.exp(-local / 150e-9)
+        for delay, mip in bumps:
+            vout[index] += 0.050 * mip * math.exp(-(((moment - BIG_A - delay) / 100e-9) ** 2))
+        if moment > BIG_B + 0.2e-6:
+            vout[index] += shift
+    write_transient(os.path.join(folder, "large_hit.dat"), time, vout, current, {"i(vqbig)": big})
+
+
+def test_large_hit_clean_recovery(tmp_path):
+    large_hit_record(str(tmp_path))
+    figures = dict(post.large_hit(str(tmp_path)))
+    assert figures["false_pulse_mip"] < 0.01
+    assert figures["recovery_us"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["reference_mv"] == pytest.approx(50.0, rel=0.002)
+    assert figures["check_1000ns_mip"] == pytest.approx(1.0, abs=0.01)
+    assert figures["baseline_drift_mv"] < 0.01
+
+
+@pytest.mark.parametrize("bumps", [((1.5e-6, 0.5), (3e-6, 0.3)), ((1.5e-6, 0.3), (3e-6, 0.5))])
+def test_large_hit_false_pulse_is_the_larger_bump(tmp_path, bumps):
+    large_hit_record(str(tmp_path), bumps=bumps)
+    figures = dict(post.large_hit(str(tmp_path)))
+    assert figures["false_pulse_mip"] == pytest.approx(0.5, rel=0.01)
+    larger = max(bumps, key=lambda bump: bump[1])
+    assert figures["false_pulse_us"] == pytest.approx(1e6 * larger[0] - 0.0055, abs=0.01)
+
+
+def test_large_hit_undershoot_belongs_to_the_big_pulse(tmp_path):
+    # The big pulse returns to the baseline from below, which is no false pulse.
+    large_hit_record(str(tmp_path), undershoot=0.6)
+    assert dict(post.large_hit(str(tmp_path)))["false_pulse_mip"] < 0.01
+
+
+def test_large_hit_without_undershoot_fails(tmp_path):
+    # A CR-RC pulse alone approaches its baseline from above and never ends.
+    large_hit_record(str(tmp_path), undershoot=0.0)
+    with pytest.raises(MeasureError, match="never falls back"):
+        post.large_hit(str(tmp_path))
+
+
+@pytest.mark.parametrize("gains, recovery", [
+    ({1e-6: 0.7, 2e-6: 0.9}, 3.0),
+    ({1e-6: 1.0, 2e-6: 0.9}, 3.0),
+    ({1e-6: 0.9, 2e-6: 1.0, 3e-6: 1.04}, 2.0),
+    ({1e-6: 1.0, 4e-6: 0.94}, 5.0),
+    ({1e-6: 1.0, 4e-6: 1.07}, 5.0),
+])
+def test_large_hit_recovery_known_answers(tmp_path, gains, recovery):
+    large_hit_record(str(tmp_path), gains=gains)
+    figures = dict(post.large_hit(str(tmp_path)))
+    assert figures["recovery_us"] == pytest.approx(recovery, abs=1e-6)
+    assert figures["check_2000ns_mip"] == pytest.approx(gains.get(2e-6, 1.0), abs=0.005)
+
+
+def test_large_hit_reading_keeps_the_baseline_before_the_big_hit(tmp_path):
+    large_hit_record(str(tmp_path), shift=0.004)
+    figures = dict(post.large_hit(str(tmp_path)))
+    assert figures["check_4000ns_mip"] == pytest.approx(1.08, abs=0.005)
+    assert figures["recovery_us"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_large_hit_refuses_checks_after_the_first_big_hit(tmp_path):
+    large_hit_record(str(tmp_path), checks_after=BIG_A)
+    with pytest.raises(MeasureError, match="no check hits after it"):
+        post.large_hit(str(tmp_path))
+
+
+def test_large_hit_needs_the_big_hit_probe(tmp_path, capsys):
+    large_hit_record(str(tmp_path))
+    with open(tmp_path / "large_hit.dat") as handle:
+        lines = [line.split()[:3] for line in handle]
+    (tmp_path / "large_hit.dat").write_text("".join(" ".join(row) + "\n" for row in lines))
+    assert post.main(["large_hit", str(tmp_path)]) == 1
+    assert "i(vqbig)" in capsys.readouterr().err

@@ -25,12 +25,15 @@ from measure import (  # noqa: E402
     read_table,
     settle_time,
     tian_loop_gain,
+    value_at,
 )
 
 PEAK_WINDOW = 400e-9
 HIT_GUARD = 3e-6
 CHECK_TOLERANCE = 0.10
 BAND = 10e-3
+RECOVERY_TOLERANCE = 0.05
+BASELINE_SPAN = 2e-6
 
 
 def transient(folder, name, columns=("v(out)", "i(vq)")):
@@ -245,6 +248,84 @@ def mismatch(folder):
             ("offset_mv", offset_mv)]
 
 
+def large_hit(folder):
+    """False pulse and recovery after 100 MIP hits, read against a 1 MIP reference hit."""
+    table = transient(folder, "large_hit.dat", ("v(out)", "i(vq)", "i(vqbig)"))
+    time, vout = table["time"], table["v(out)"]
+    small = find_hits(time, table["i(vq)"])
+    big = find_hits(time, table["i(vqbig)"])
+    if len(big) < 2:
+        raise MeasureError(f"expected two or more big hits, found {len(big)}")
+    reference, checks = small[0], small[1:]
+    if not reference[1] < big[0][0]:
+        raise MeasureError("the reference hit must come before the first big hit")
+    if not checks:
+        raise MeasureError("no check hits")
+    for hit in checks:
+        if abs(hit[2] - reference[2]) > 0.01 * abs(reference[2]):
+            raise MeasureError(f"check hit at {hit[0]:.3e} s carries another charge than the reference")
+    amplitude, peaking = pulse_response(time, vout, reference[0], reference[3], PEAK_WINDOW)
+    if amplitude <= 0:
+        raise MeasureError("the reference hit reads no positive pulse")
+
+    # each big hit owns the record up to the next one
+    ends = [hit[0] for hit in big[1:]] + [time[-1]]
+    baselines = []
+    for start, end in zip([hit[0] for hit in big], ends):
+        low = start - BASELINE_SPAN
+        if any(low - HIT_GUARD < hit[0] < start for hit in small):
+            raise MeasureError(f"a check hit disturbs the baseline before the big hit at {start:.3e} s")
+        baselines.append(mean_between(time, vout, low, start - 50e-9))
+
+    # The big pulse ends where out first falls below its baseline after the
+    # big peak, so its undershoot stays part of it.
+    start, end, baseline = big[0][0], ends[0], baselines[0]
+    if any(start < hit[0] < end for hit in checks):
+        raise MeasureError("the first big hit must have no check hits after it")
+    window = [index for index, moment in enumerate(time) if start <= moment <= start + PEAK_WINDOW]
+    if not window:
+        raise MeasureError("no samples after the first big hit")
+    peak = max(window, key=lambda index: vout[index])
+    ended = next((index for index in range(peak, len(time)) if time[index] <= end and vout[index] < baseline), None)
+    if ended is None:
+        raise MeasureError("out never falls back below its baseline after the big hit")
+    after = range(ended, len(time))
+    highest = max((index for index in after if time[index] <= end), key=lambda index: vout[index])
+    false_pulse = max(0.0, vout[highest] - baseline) / amplitude
+
+    # A reading samples out at the reference's peaking time after the check
+    # charge, against the baseline before that check's big hit.
+    readings = []
+    for hit in checks:
+        owner = max((k for k in range(len(big)) if big[k][0] < hit[0]), default=None)
+        if owner is None:
+            raise MeasureError(f"check hit at {hit[0]:.3e} s comes before every big hit")
+        delay = hit[3] - big[owner][3]
+        value = value_at(time, vout, hit[3] + peaking) - baselines[owner]
+        readings.append((delay, value / amplitude))
+    readings.sort()
+    if len(readings) < 2:
+        raise MeasureError("the recovery needs two or more check delays")
+
+    # If even the last check misses, the recovery is printed one grid step
+    # past the last delay, so the row fails with a figure.
+    recovery = readings[-1][0] + (readings[-1][0] - readings[-2][0])
+    for delay, ratio in reversed(readings):
+        if abs(ratio - 1) > RECOVERY_TOLERANCE:
+            break
+        recovery = delay
+
+    figures = [
+        ("false_pulse_mip", false_pulse),
+        ("false_pulse_us", 1e6 * (time[highest] - big[0][3])),
+        ("recovery_us", 1e6 * recovery),
+        ("reference_mv", 1e3 * amplitude),
+        ("baseline_drift_mv", 1e3 * max(abs(value - baselines[0]) for value in baselines)),
+    ]
+    figures += [(f"check_{round(delay * 1e9)}ns_mip", ratio) for delay, ratio in readings]
+    return figures
+
+
 BENCHES = {
     "pulse": pulse,
     "noise": noise,
@@ -257,6 +338,7 @@ BENCHES = {
     "power": power,
     "channel": channel,
     "mismatch": mismatch,
+    "large_hit": large_hit,
 }
 
 
