@@ -801,6 +801,98 @@ Blind after the leakage falls
      10.7 us (13.1 us before with 5 uA).
    * ``pulse --corner tt``: 45.7 to 58.3 mV/MIP and 45.5 to 62.8 ns.
 
+False pulse after a large hit
+   A hit of 100 MIP on 1 uA of leakage at 10 pF left a second pulse of 4 to
+   8 MIP about 2 us after it, and 1 MIP hits read wrong for 4.5 to 6.5 us.
+   The ``large_hit`` bench covers the case. It steps the leakage in at
+   1 us, takes a 1 MIP reference hit at 38 us, then sends five 100 MIP hits
+   15 us apart. The first has no check hits and gives the false pulse, the
+   largest rise of ``out`` above its level before the hit once ``out`` has
+   first fallen back below that level. The other four carry three 1 MIP
+   check hits each, 2 us apart, so that together they read delays of 0.5
+   to 6 us in 0.5 us steps. A reading is ``out`` at the reference's peaking
+   time after the check charge, less ``out`` before the big hit, and the
+   recovery is the shortest delay from which every later reading lies
+   within 5 % of the reference. The table gives the figures of ``signoff
+   sim signoff/gyrstrip.toml large_hit --corner CORNER`` on the extracted
+   core.
+
+   ================================  ==========  ==========  ==========
+   figure                            tt          ss_cold     ff_hot
+   ================================  ==========  ==========  ==========
+   false pulse, commit 84598a8       6.21 MIP    7.60 MIP    4.20 MIP
+   recovery, commit 84598a8          6.0 us      6.5 us      4.5 us
+   false pulse, commit 8fbf06c       0.042 MIP   0.078 MIP   0.087 MIP
+   recovery, commit 8fbf06c          3.0 us      5.0 us      2.5 us
+   ================================  ==========  ==========  ==========
+
+   The inner nodes of the bench at tt (the extracted deck rerun by
+   ``ngspice -b`` with ``pre``, C1, ``x``, ``xl`` and ``z`` saved) showed
+   the chain. The fast path took the charge within 0.3 us, but while ``x``
+   stood near 0.39 V the booster drove C1 from 0.399 to 0.424 V. MC3 then
+   sank about 0.4 uA too much, ``pre`` went to 1.13 V, the C1 discharge
+   fired and took C1 down to 0.355 V, and ``pre`` fell into the fast path
+   again. That fall is the false pulse, and the handover that follows is
+   the dead time. The lagged three quarters of the fast sink played little
+   part here, since ``xl`` rose only from 0.018 to 0.045 V during the hit.
+   With the booster held off after 60 us in a scratch run at ss_cold the
+   readings of the later big hits did not move in the fourth digit, and
+   with no booster at all the false pulse fell to 0.38 MIP at tt, but the
+   1 uA step was then still carried by the fast path at the reference hit
+   (48.3 mV against 55.9 mV).
+
+   The booster must still act during a leakage step, so it has to tell a
+   hit, which engages the fast path for 0.3 to 0.8 us, from a step, which
+   engages it for microseconds. Three ways were tried, with the figures at
+   ss_cold (scratch runs of commit 84598a8 with the cell changed as
+   described):
+
+   1. MNB on ``xl`` instead of ``x``. The false pulse read 0.035, 0.075
+      and 0.035 MIP and the recovery 3.0, 5.0 and 2.5 us at tt, ss_cold
+      and ff_hot (extracted core). But ``xl`` lags by 3 us and the booster
+      current is exponential in it, so after the 0 to 5 uA step the booster
+      acted only about 10 us late, and ``baseline`` at ss_cold read 22.8 us
+      at 20 pF and 16.0 us at 5 pF against 20 us.
+   2. MNB on its own lag of ``x`` (1 MOhm into 0.5 or 1 pF). The false
+      pulse read 0.084 and 0.086 MIP and the recovery 4.5 us, but the
+      booster then ran on for the lag after ``x`` fell, C1 overshot to
+      0.98 V against 0.94 V, and ``baseline`` at ss_cold and 20 pF read
+      19.2 and 21.0 us with shifts of 4.8 and 3.7 mV (compensation from
+      its schematic, preamplifier extracted).
+   3. A 100 nA threshold on the booster mirror (a PMOS from ``pb`` into
+      ``bp``) with MNB on ``xl``. The booster then stopped before the
+      handover ended, and at the reference hit the 1 uA step was still on
+      the fast path (51.8 mV at tt and 39.9 mV at ss_cold).
+
+   The kept cell takes the current of MNB from ``x`` as before, but through
+   MNBL below it, whose gate sees ``x`` through XRB (1 MOhm) and XCB (1 pF).
+   The booster therefore waits about a microsecond after the fast path
+   engages, and it stops as soon as ``x`` falls, because MNB is then the
+   narrower of the two. MNBL is four times MNB, so about 6 mV is lost across
+   it while both are on. XRB lies below the tracks to the right of ROFF, XCB
+   to the right of CL, and MNBL next to MNBX. The cell grows from 580 to
+   590 um.
+
+   The recovery row is still missed at ss_cold (5.0 us against 3 us). Two
+   effects set it. The fast path lets go of ``pre`` 150 mV below VCON, and
+   ``pre`` covers the rest with the Rf Cf constant, which the shaper turns
+   into a dip of ``out`` (readings of 0.90 at tt and 0.77 at ss_cold
+   2.5 us after the hit). At ss_cold ``pre`` then overshoots VCON by about 20 mV, and
+   readings 3.5 to 4.5 us after the hit lie 4 to 6 % high. Current probes
+   on C1 in a scratch run (compensation from its schematic) put about
+   18 fC of that on the slow pair, which sees ``pre`` far below VCON for
+   about 2 us. A fourth attempt held the slow pair's tail off while the
+   fast pair carried most of its current and for about 2 us after (XMT3 in
+   the tail, its gate on a 0.85 pF node pulled down by a copy of ``y``).
+   C1 then rose 0.4 mV instead of 1.0 mV, but ``pre`` still overshot by
+   11 mV and the readings at 3.5 and 4 us were 1.047 and 1.056 (4.5 us,
+   compensation from its schematic), so the rest comes from the lagged sink
+   (``xl`` stays near 0.06 V for several microseconds) and this was not
+   kept. The row stands in the pending list. A lagged sink that lets go
+   after a hit, or a preamplifier whose ``pre`` returns faster from the fast
+   path's edge, are the next candidates. Note that a longer Rf Cf would
+   stretch the dip of ``out`` in proportion.
+
 Shaper and buffer
 -----------------
 

@@ -81,8 +81,8 @@ The two cells of the core are drawn by `layout/gyr_preamp.py` and `layout/gyr_co
 | cell | width | height | area |
 |---|---|---|---|
 | `gyr_preamp` | 908 um | 55 um | 49,940 um2 |
-| `gyr_comp` | 580 um | 55 um | 31,900 um2 |
-| core (both cells side by side) | 1488 um | 55 um | 81,840 um2 |
+| `gyr_comp` | 590 um | 55 um | 32,450 um2 |
+| core (both cells side by side) | 1498 um | 55 um | 82,390 um2 |
 
 In the preamplifier `in` enters on the left edge, and `pre`, `pf`, `fb`, `vcon` and the two bias pins leave on the right edge. From left to right the cell holds the cascode and sink gate bypass, the `vdd_pre` decoupling, the input device in its own ntap and ptap rings, the fold-sink degeneration with the reference and follower resistors beside it, the sink reference diode next to the sinks and the cascode (with the bias resistors and gate filters above them), the PMOS load with its reference diode under the two 4.2 pF units of the load gate filter, and the feedback network, where the replica XMRR sits beside XMRF under Cf. The start-up switches of the gate filters and their timer device share a vdd well above the replica, and the timer's two inverters close the cell at the right end above the 0.34 pF timer capacitor XCST, beside XRSL and the 1 pF XCRL that slow the release edge of the filter start.
 
@@ -93,10 +93,10 @@ In the compensation `isink` leaves on the left edge, towards the input, and `pre
 3. A PMOS well with the bias diode, the floor devices and the fast pair's tail.
 4. The sinks of the followers side by side, then the followers MFR and MF1 between dummies.
 5. A PMOS well with the discharge comparator and the fast pair, where MPR sits beside MPA.
-6. The rectifier, the direct and lagged sink mirror and the booster as one group of unit fingers.
+6. The rectifier, the direct and lagged sink mirror and the booster as one group of unit fingers, then the booster cascode, the dummy on C1 and MNBL.
 7. The slow pair in common centroid (dummy, MC1, MC2, MC2, MC1, dummy) after its self-cascoded tail, then the NMOS mirror and the two PMOS mirrors, each group between dummies.
 
-The followers, the fast pair and the rectifier sit next to each other because the fast path's loop margin is sensitive to the wiring on `t` and `x` (design failure note "Fast-path margin lost to wiring"). For the same reason their Metal4 tracks are the lowest ones. Long poly resistors are folded into series segments, which LVS merges. The C1 net keeps the name `c1` in the extracted netlist, where the `fast_loop` bench reaches it as `xcore.xcomp.c1`.
+The followers, the fast pair and the rectifier sit next to each other because the fast path's loop margin is sensitive to the wiring on `t` and `x` (design failure note "Fast-path margin lost to wiring"). For the same reason their Metal4 tracks are the lowest ones, apart from the booster's lag node `xb` and stack node `bl` below them. The 1 MOhm lag XRB lies below the tracks right of ROFF, and its 1 pF XCB right of CL. Long poly resistors are folded into series segments, which LVS merges. The C1 net keeps the name `c1` in the extracted netlist, where the `fast_loop` bench reaches it as `xcore.xcomp.c1`.
 
 ![gyr_preamp and gyr_comp layout](doc/gyr_core_layout.png)
 
