@@ -65,8 +65,8 @@ XMNL isink xl vss vss sg13_lv_nmos w=3u l=2u ng=3 ad=0.57p as=0.57p pd=4.1u ps=4
 * lag, so the booster waits about a microsecond after the fast path
 * engages and still stops as soon as x falls.
 XMNBE bp isink bpn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ wide, little drop at ss_cold
-XMNB bpn x bl vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.38p pd=2.8u ps=2.8u $ equal to MND
-XMNBL bl xb vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=1.52p pd=8.8u ps=8.8u $ four times MNB, about 6 mV across it
+XMNB bpn x bl vss sg13_lv_nmos w=3u l=2u ng=3 ad=0.57p as=0.57p pd=4.1u ps=4.1u $ 1.5 times MND, for what MNBL and the body effect take
+XMNBL bl xb vss vss sg13_lv_nmos w=16u l=2u ng=4 ad=3.04p as=3.04p pd=17.6u ps=17.6u $ wide, little drop once xb has caught up
 XRB x xb vss rhigh w=0.5u l=340u $ 1 MOhm
 XCB xb vss cap_cmim w=26u l=26u $ 1 pF, longer than a big hit at ss_cold
 XMBD bp bp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u

@@ -60,7 +60,7 @@ of 55 um, so 128 channels stack into a column 7.04 mm tall.
 
 .. image:: gyr_core_layout.png
 
-The core is 1498 by 55 um (``gyr_preamp`` 908 um, ``gyr_comp`` 590 um).
+The core is 1503 by 55 um (``gyr_preamp`` 908 um, ``gyr_comp`` 595 um).
 The picture is drawn from the layout scripts by ``make plot``.
 
 Pins

@@ -6,7 +6,7 @@ import sys
 from wiring import Drawing, mos, resistor, tap
 
 # Same pitch as gyr_preamp: 55 um high, vss at y = 0 and vdd at the top.
-WIDTH = 590.0
+WIDTH = 595.0
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NMOS_Y = 2.5
 PMOS_Y = 4.5
@@ -102,7 +102,7 @@ well(well_left, x + 0.5)
 
 # Rectifier, then the sink mirror and booster as one group of 1/2 um unit
 # fingers between dummies: MND two units, MNO one, MNL three on the lagged
-# node xl, MNB two.
+# node xl, MNB three.
 UNIT_DUMMY = ("nmos", 1, 2, 1, "vss", "vss", "vss")
 group = []
 x = row(x + 3.0, [("nmos", 1, 2, 1, "x", "icomp", "vss"),
@@ -110,12 +110,12 @@ x = row(x + 3.0, [("nmos", 1, 2, 1, "x", "icomp", "vss"),
                   ("nmos", 2, 2, 2, "x", "x", "vss"),
                   ("nmos", 1, 2, 1, "isink", "x", "vss"),
                   ("nmos", 3, 2, 3, "isink", "xl", "vss"),
-                  ("nmos", 2, 2, 2, "bpn", "x", "bl"),
+                  ("nmos", 3, 2, 3, "bpn", "x", "bl"),
                   UNIT_DUMMY], group)
 booster = []
 x = row(x, [("nmos", 4, 0.5, 1, "bp", "isink", "bpn"),
             ("nmos", 2.5, 2, 1, "c1", "vss", "vss"),
-            ("nmos", 8, 2, 2, "bl", "xb", "vss")], booster)
+            ("nmos", 16, 2, 4, "bl", "xb", "vss")], booster)
 well_left = x + 1.0
 x = row(well_left + 2.5, [("pmos", 2, 1, 1, "bp", "bp", "vdd"),
                           ("pmos", 2, 1, 1, "c1", "bp", "vdd")])

@@ -81,8 +81,8 @@ The two cells of the core are drawn by `layout/gyr_preamp.py` and `layout/gyr_co
 | cell | width | height | area |
 |---|---|---|---|
 | `gyr_preamp` | 908 um | 55 um | 49,940 um2 |
-| `gyr_comp` | 590 um | 55 um | 32,450 um2 |
-| core (both cells side by side) | 1498 um | 55 um | 82,390 um2 |
+| `gyr_comp` | 595 um | 55 um | 32,725 um2 |
+| core (both cells side by side) | 1503 um | 55 um | 82,665 um2 |
 
 In the preamplifier `in` enters on the left edge, and `pre`, `pf`, `fb`, `vcon` and the two bias pins leave on the right edge. From left to right the cell holds the cascode and sink gate bypass, the `vdd_pre` decoupling, the input device in its own ntap and ptap rings, the fold-sink degeneration with the reference and follower resistors beside it, the sink reference diode next to the sinks and the cascode (with the bias resistors and gate filters above them), the PMOS load with its reference diode under the two 4.2 pF units of the load gate filter, and the feedback network, where the replica XMRR sits beside XMRF under Cf. The start-up switches of the gate filters and their timer device share a vdd well above the replica, and the timer's two inverters close the cell at the right end above the 0.34 pF timer capacitor XCST, beside XRSL and the 1 pF XCRL that slow the release edge of the filter start.
 
