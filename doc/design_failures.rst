@@ -824,6 +824,8 @@ False pulse after a large hit
    recovery, commit 84598a8          6.0 us      6.5 us      4.5 us
    false pulse, commit 8fbf06c       0.042 MIP   0.078 MIP   0.087 MIP
    recovery, commit 8fbf06c          3.0 us      5.0 us      2.5 us
+   false pulse, commit 220a47b       0.045 MIP   0.078 MIP   0.070 MIP
+   recovery, commit 220a47b          3.0 us      4.5 us      6.5 us
    ================================  ==========  ==========  ==========
 
    The inner nodes of the bench at tt (the extracted deck rerun by
@@ -868,12 +870,29 @@ False pulse after a large hit
    MNBL below it, whose gate sees ``x`` through XRB (1 MOhm) and XCB (1 pF).
    The booster therefore waits about a microsecond after the fast path
    engages, and it stops as soon as ``x`` falls, because MNB is then the
-   narrower of the two. MNBL is four times MNB, so about 6 mV is lost across
-   it while both are on. XRB lies below the tracks to the right of ROFF, XCB
-   to the right of CL, and MNBL next to MNBX. The cell grows from 580 to
-   590 um.
+   narrower of the two. XRB lies below the tracks to the right of ROFF,
+   XCB to the right of CL, and MNBL next to MNBX. The cell grows from 580
+   to 595 um.
 
-   The recovery row is still missed at ss_cold (5.0 us against 3 us). Two
+   The first drawing had MNB equal to MND over an MNBL of 8 um. The drop
+   across MNBL and the body effect of MNB then weakened the booster in the
+   long tail of a handover, and the start-up with 5 uA at ss_cold read
+   21.0 us after a 10 us ramp and 21 us after a 1 us ramp, with check hits
+   of 0.889 and 0.838 of a settled hit (``signoff sim
+   signoff/gyrstrip.toml startup --corner ss_cold``, commit ``8fbf06c``,
+   extracted core). ``baseline`` at ss_cold and 20 pF read 18.5 us in the
+   same cell. Scratch runs of that case (compensation from its schematic,
+   10 us ramp) read a check hit of 0.906 with MNBL of 16 um, 0.922 with
+   MNB of three units and 0.933 with both, against 0.929 for the cell of
+   commit ``84598a8``. The kept cell has both (commit ``220a47b``). It
+   costs the recovery at ff_hot, where the wider MNBL already conducts on
+   the part of the lag that a big hit charges. C1 then rises by 3.3 mV,
+   ``pre`` sits 40 to 60 mV above VCON for several microseconds, and every
+   check hit up to 6 us reads 0.85 to 0.90 of the reference. MNB of three
+   units over the 8 um MNBL, which read 0.922 in the start-up case above,
+   or a longer lag are the next candidates there.
+
+   The recovery row is still missed at ss_cold (4.5 us against 3 us). Two
    effects set it. The fast path lets go of ``pre`` 150 mV below VCON, and
    ``pre`` covers the rest with the Rf Cf constant, which the shaper turns
    into a dip of ``out`` (readings of 0.90 at tt and 0.77 at ss_cold
