@@ -892,6 +892,18 @@ False pulse after a large hit
    units over the 8 um MNBL, which read 0.922 in the start-up case above,
    or a longer lag are the next candidates there.
 
+   The kept cell meets the other rows that it can move (``signoff sim
+   signoff/gyrstrip.toml BENCH``, commit ``220a47b``, extracted core).
+   ``baseline`` settles in 6.5 to 8.4 us at tt, 11.7 to 18.8 us at ss_cold
+   and 2.5 to 3.9 us at ff_hot, with shifts of 4.0 mV at most.
+   ``startup`` reads 2.9 to 9.4 us at tt, 3.8 to 16.7 us at ss_cold and 1.1
+   to 6.8 us at ff_hot over every leakage and ramp of its rows.
+   ``leakage_fall`` reads 5.9 to 13.3 us, ``fast_loop`` 64.0 to 76.6
+   degrees and the compensation margin 74.9 to 97.9 degrees. At tt the
+   linearity is 0.27 %, the ENC 897 e and 1119 e, the power 0.642 mW and
+   the channel peak 54.6 mV, and ``signoff run signoff/gyr_core.toml``
+   passes with a largest sink of 17.4 uA at ss_cold.
+
    The recovery row is still missed at ss_cold (4.5 us against 3 us). Two
    effects set it. The fast path lets go of ``pre`` 150 mV below VCON, and
    ``pre`` covers the rest with the Rf Cf constant, which the shaper turns
