@@ -3,7 +3,7 @@
 .subckt gyr_shaper pf sh vdd vss ish
 
 * gain setting capacitors
-XCc pf g cap_cmim w=32.2u l=32.2u         $ 1.56 pF, centres the chain gain in its window
+XCc pf g cap_cmim w=30.7u l=30.7u         $ 1.42 pF, centres the chain gain in its window
 XCfs sh g cap_cmim w=7.8u l=7.8u          $ 92 fF, Cc/Cfs near 15
 
 * amplifying device
@@ -12,8 +12,10 @@ XM1 sh g vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.08p as=4.08p pd=25.4u ps=25
 * feedback resistor
 * Poly rather than MOS. A MOS resistor loses conductance with mobility when
 * hot, just where the preamplifier rise is slowest, and rppd drifts by only
-* 170 ppm/K.
-XRf sh g vss rppd w=0.5u l=545u           $ 280 kOhm, centres the peaking window
+* 170 ppm/K. The CR constant Rf Cfs is kept well above the loop's own pole,
+* since with the two near each other the closed loop rang and the pulse
+* fell 12 % below its baseline 120 ns after the peak.
+XRf sh g vss rppd w=0.5u l=650u           $ 334 kOhm, centres the peaking window
 
 * bias diode and cascoded load, ten times ish
 XMr2 ish ish x vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.7u ps=20.7u     $ self-cascode top
@@ -30,9 +32,8 @@ XMcfilt vss nb vss vss sg13_lv_nmos w=14u l=14u ad=4.76p as=4.76p pd=28.7u ps=28
 * output load, sets RC with gm
 * A gate capacitor rather than a MIM, so the RC constant does not add the
 * capacitor corner to the resistor corner already in CR. The shaper node
-* keeps it in inversion, and at 0.48 V (ss, 1.08 V, -20 C) it still gives
-* 0.53 pF.
-XCl vss sh vss vss sg13_lv_nmos w=7u l=7u ad=2.38p as=2.38p pd=14.7u ps=14.7u   $ about 0.6 pF
+* keeps it in inversion down to 0.48 V (ss, 1.08 V, -20 C).
+XCl vss sh vss vss sg13_lv_nmos w=5u l=5u ad=1.7p as=1.7p pd=10.7u ps=10.7u   $ about 0.3 pF, a faster RC for a lower Q
 
 * wiring estimate
 Cw_g g vss 10f
