@@ -25,6 +25,7 @@ from measure import (  # noqa: E402
     read_table,
     settle_time,
     tian_loop_gain,
+    value_at,
 )
 
 PEAK_WINDOW = 400e-9
@@ -229,6 +230,35 @@ def power(folder):
             ("vdd_ua", 1e6 * table["i(vsense_vdd)"][-1])]
 
 
+def pileup(folder):
+    """Undershoot after a lone hit, and the second of two hits 300 ns apart against the lone one."""
+    table = transient(folder, "pileup.dat", ("v(out)", "i(vq)", "v(xchannel.sh)"))
+    time, vout = table["time"], table["v(out)"]
+    hits = find_hits(time, table["i(vq)"])
+    if len(hits) != 3:
+        raise MeasureError(f"expected a lone hit and a pair, found {len(hits)} hits")
+    lone, first, second = hits
+    if not lone[1] + 8e-6 < first[0] < second[0] < first[0] + 1e-6:
+        raise MeasureError("the hits are not a lone one followed by a close pair")
+    quiet = mean_between(time, vout, lone[0] - 1e-6, lone[0] - 50e-9)
+    _amplitude, peaking = pulse_response(time, vout, lone[0], lone[3], PEAK_WINDOW)
+    peak = value_at(time, vout, lone[3] + peaking) - quiet
+    if peak <= 0:
+        raise MeasureError("the lone hit reads no positive peak")
+    tail = [value for moment, value in zip(time, vout) if lone[3] + peaking < moment < first[0] - 50e-9]
+    if not tail:
+        raise MeasureError("no samples between the lone peak and the pair")
+    undershoot = max(quiet - min(tail), 0.0)
+    before_pair = mean_between(time, vout, first[0] - 1e-6, first[0] - 50e-9) - quiet
+    if abs(before_pair) > 0.01 * peak:
+        raise MeasureError(f"out sits {1e3 * before_pair:.3g} mV off its quiet level before the pair")
+    ratio = (value_at(time, vout, second[3] + peaking) - quiet) / peak
+    shaper_node = mean_between(time, table["v(xchannel.sh)"], lone[0] - 1e-6, lone[0] - 50e-9)
+    return [("undershoot_pct", 100.0 * undershoot / peak), ("pair_ratio", ratio),
+            ("pair_error_pct", 100.0 * abs(ratio - 1.0)), ("peak_mv", 1e3 * peak),
+            ("peaking_ns", 1e9 * peaking), ("shaper_node_v", shaper_node)]
+
+
 def channel(folder):
     hit = single_hit(transient(folder, "channel.dat"))
     return [("peak_mv", 1e3 * hit[1]), ("charge_mip", hit[0])]
@@ -256,6 +286,7 @@ BENCHES = {
     "fast_loop": fast_loop,
     "power": power,
     "channel": channel,
+    "pileup": pileup,
     "mismatch": mismatch,
 }
 
