@@ -15,7 +15,7 @@ XM1 sh g vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.08p as=4.08p pd=25.4u ps=25
 * 170 ppm/K. The CR constant Rf Cfs is kept well above the loop's own pole,
 * since with the two near each other the closed loop rang and the pulse
 * fell 12 % below its baseline 120 ns after the peak.
-XRf sh g vss rppd w=0.5u l=650u           $ 334 kOhm, centres the peaking window
+XRf sh g vss rppd w=0.5u l=650u           $ 334 kOhm, CR near 31 ns
 
 * bias diode and cascoded load, ten times ish
 XMr2 ish ish x vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.7u ps=20.7u     $ self-cascode top

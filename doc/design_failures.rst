@@ -924,6 +924,76 @@ Chain gain near the bottom of its window
    signoff/gyrstrip.toml pulse --corner CORNER`` with the extracted
    preamplifier and the compensation schematic.
 
+Undershoot of 12 % after every pulse
+   A lone 1 MIP hit at tt and 10 pF peaked at 54.2 mV and then fell 6.6 mV
+   (12.3 %) below its baseline 125 ns after the peak, 18.1 % at ff_hot, and
+   a hit 300 ns after another read 6 % low. Two things add. The shaper's
+   CR constant (26 ns) sat close to the pole of its own loop, so the closed
+   loop rang with a quality factor near 0.73. Behind that, the Rf Cf decay
+   of ``pre`` (0.5 to 0.8 us over the corners) reaches the shaper's
+   differentiation as a slow tail of about 6 % of the peak. These figures
+   come from copies of the pulse deck with an 8 us record and inner nodes
+   saved, run at commit ``84598a8`` on the extracted core.
+
+   A feedback resistor of 334 kOhm and a 0.3 pF load put the CR constant
+   well above the loop's pole, which brings the quality factor to 0.60 (model
+   fit at tt) and removes the ringing. Cc went from 1.56 to 1.42 pF to keep
+   the gain centred. The pileup bench then reads 6.60 to 11.9 % of
+   undershoot, and a hit 300 ns after another 6.20 to 7.68 % low, both over
+   the three corners and 5 to 20 pF (``signoff sim signoff/gyrstrip.toml
+   pileup`` at commit ``48c23b6``, extracted core, shaper schematic). Before
+   the change the same bench read 8.11 to 18.1 % and 6.03 to 7.26 %. The
+   slow tail is untouched, so the pair reading did not improve, and both
+   rows of the project stay pending. The faster loop costs margin elsewhere:
+   the peaking time at ss_cold and 5 pF went from 44.1 to 40.1 ns against
+   38 ns, and the project's leakage-fall settling at ss_cold and 20 pF from
+   10.2 to 17.7 us against 20 us, because Cc times the shaper's resistor
+   grew by 9 % and ``out`` crosses its 10 mV band on a slow tail there
+   (``pileup`` and ``leakage_fall`` benches at commits ``84598a8`` and
+   ``48c23b6``).
+   With 5 uA reached by a step, the pileup bench at tt and 10 pF read
+   7.11 % and 6.34 % against 7.48 % and 6.35 % with no leakage.
+
+   The first attempt ran on the project's benches with the cells changed on
+   top of commit ``84598a8``, the other two in copies of the pulse deck with
+   the extracted preamplifier's netlist edited by hand. The shaper is a
+   schematic throughout.
+
+   #. Pole-zero cancellation with its DC path blocked. An 838 kOhm rppd
+      from ``g`` to a 15 pF MIM on ``pf`` in parallel with Cc (zero at
+      0.55 us, blocking pole Rpz Cb at 12.6 us), the shaper with a 46 fF
+      Cfs, 0.69 pF Cc and 822 kOhm, and a 1 pF MIM from ``rgate`` to
+      ``vcon`` in the preamplifier, drawn in its layout (DRC, LVS and the
+      core rows passed). The pileup bench read 0.82 to 1.00 % of undershoot
+      and 0.20 to 1.25 % on the pair at tt. The baseline rows broke: 14.7
+      and 23.7 mV of shift and 40 us of settling at tt, 18.3 and 15.5 mV and
+      40 us at ss_cold (5 and 20 pF). Between 13 and 290 kHz the network
+      passes every move of ``pre`` to ``out`` at about 0.73 of its size,
+      and a 0 to 5 uA step takes ``pre`` from rail to rail for about 25 us
+      at ss_cold and 20 pF before the slow loop hands over. Cancellation
+      can only come back once the compensation settles ``pre`` within a
+      few microseconds of a step (the review's RV5).
+   #. The same, in a first sizing, left 1.9 % at tt and 10 pF without the
+      ``rgate`` capacitor against 0.9 % with it. The feedback device's gate
+      capacitance takes ``rgate`` along with about a third of each step of
+      ``pre``, and the
+      replica diode pulls it back within about 0.3 us with an overshoot at
+      1 to 2 us, so Rf changes during the decay and no single zero follows
+      it. Without cancellation the capacitor would only speed the decay.
+   #. A 1 or 3 pF capacitor from ``rgate`` to ``fb`` instead, with the
+      kept shaper's resistor and load, makes the feedback device look like
+      its output conductance alone for the first microseconds and slows the
+      decay: 3.5 and 2.6 %
+      at tt and 10 pF. Up to about 300 kHz Rf then reads several times
+      higher, where the compensation loop crosses over at 5 uA, and
+      ``pre`` overshot by 3 mV 6 us after a hit even with no leakage. The
+      loop bench was not run on it, and the loop separation row, which goes
+      with the square of Rf, would not hold a larger Rf.
+
+   A longer Rf Cf in the preamplifier was only estimated. Its undershoot
+   shrinks as 1/(Rf Cf), but the loop separation row (5.37 at ss_cold)
+   allows at most 16 % more Rf without a slower compensation loop.
+
 Bias bank
 ---------
 

@@ -18,9 +18,11 @@ point of the corner it was fitted at. Every parameter comes from the
 parameter fit at one corner, which writes the card above.
 
 The example values in this document (such as the 10 uA at which the fast
-sink levels off, or the band-pass quality near 0.73) come from the fit at
-tt in the CI run of commit ``ef0be26``, on the extracted core, unless a
-paragraph names another run.
+sink levels off) come from the fit at tt in the CI run of commit
+``ef0be26``, on the extracted core, unless a paragraph names another run.
+The shaper's values (its quality factor and undershoot) come from the model
+bench at tt of commit ``48c23b6``, where the shaper was changed, also on the
+extracted core.
 
 Equations
 ---------
@@ -82,8 +84,8 @@ with a share of the unlagged drive, and the discharge takes C1 down once
 The follower and the shaper form one band-pass from ``pre`` to the shaper
 output :math:`y`, with the rate :math:`r = \tau_{sh}\,\dot y` as its second
 state and the shaper's own noise :math:`v_{sh}` added to ``pre`` at its input. With :math:`Q = 0.5` this is the CR-RC shaper with equal constants.
-The transistor shaper fits :math:`Q` near 0.7, because its amplifier closes
-its own loop through Cfs. The output follower adds the static compression of
+The transistor shaper fits :math:`Q` near 0.6 (0.598 at tt), because its
+amplifier closes its own loop through Cfs. The output follower adds the static compression of
 shaper and buffer:
 
 .. math::
@@ -231,7 +233,12 @@ after the step ``pre`` is about 80 mV further from VCON than in the
 transistors. These figures come from the model fitted at tt on the
 baseline bench's stimulus, beside that bench's deck of the CI run of
 commit ``8b184bb`` run again with ``pre``, ``in`` and C1 saved (extracted
-core), both outside CI. The shaper's band-pass rings a little
-(Q near 0.73), so its undershoot is about 30 % deeper and shorter than the
-transistors', with the same area. The compression is a cubic set at 1 and
+core), both outside CI. The undershoot is deeper in the model than in the
+transistors. On the model bench's stimulus (tt, 10 pF, 5 uA) the model
+falls 11.0 % of its peak below the baseline 195 ns after the hit, against
+7.3 % at 215 ns for the transistors. The fitted decay is one exponential
+(:math:`R_f C_f` = 0.58 us), while in the transistors the feedback device's
+gate follows about a third of each step of ``pre`` for the first few
+hundred nanoseconds, which slows the start of the decay. The pile-up record
+therefore reads the loss after a hit high. The compression is a cubic set at 1 and
 4 MIP, so a record beyond 4 MIP extrapolates.
