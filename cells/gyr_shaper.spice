@@ -33,7 +33,7 @@ XMcfilt vss nb vss vss sg13_lv_nmos w=14u l=14u ad=4.76p as=4.76p pd=28.7u ps=28
 * A gate capacitor rather than a MIM, so the RC constant does not add the
 * capacitor corner to the resistor corner already in CR. The shaper node
 * keeps it in inversion down to 0.48 V (ss, 1.08 V, -20 C).
-XCl vss sh vss vss sg13_lv_nmos w=5u l=5u ad=1.7p as=1.7p pd=10.7u ps=10.7u   $ about 0.3 pF, a faster RC for a lower Q
+XCl vss sh vss vss sg13_lv_nmos w=6u l=6u ad=2.04p as=2.04p pd=12.7u ps=12.7u   $ about 0.43 pF, keeps 2 ns above the peaking floor at ss_cold
 
 * wiring estimate
 Cw_g g vss 10f
