@@ -65,7 +65,7 @@ def read(path):
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "rail_check")
+    folder = os.path.abspath(sys.argv[1]) if len(sys.argv) > 1 else os.path.join(ROOT, "build", "rail_check")
     os.makedirs(folder, exist_ok=True)
     results = {}
     for kind in ("copied", "explicit"):
