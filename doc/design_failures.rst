@@ -1173,6 +1173,20 @@ Undershoot of 12 % after every pulse
    shrinks as 1/(Rf Cf), but the loop separation row (5.37 at ss_cold)
    allows at most 16 % more Rf without a slower compensation loop.
 
+Peaking time under its floor with the faster preamplifier
+   With the shaper's 0.3 pF load and the preamplifier's decoupling on the
+   cascode gate together, the pulse at ss_cold and 5 pF peaked after
+   37.8 ns against the 38 ns floor (``pulse`` bench at ss_cold on commit
+   ``ed93f1d``, extracted core). Each change alone had left about 2 ns,
+   and both shorten the pulse. The load is now 6 by 6 um, about 0.43 pF,
+   which gives 40.1 to 56.0 ns at ss_cold, 41.7 to 59.1 ns at tt and 42.9
+   to 59.6 ns at ff_hot (``pulse`` at commit ``c26e28a``, extracted core).
+   The slower RC raises the shaper's Q again, so the undershoot at tt grew
+   from 7.2 to 8.2 % to 8.8 to 9.8 %, and at ff_hot to 13.4 to 14.2 %
+   (``pileup`` at tt and ff_hot on the same commit). The rows
+   ``undershoot`` and ``pileup_300ns`` were already pending, and the locked
+   floor comes first.
+
 Bias bank
 ---------
 
