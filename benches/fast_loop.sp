@@ -5,7 +5,7 @@ gyrstrip fast_loop: Tian's method on the compensation loop while the fast path c
 .csparam leak_level={ileak}
 
 xcore in fb pre isink pf vcon vdd_pre vdd vss ipre_n ipre_p icomp gyr_core
-xshaper pf sh vdd_pre vss ish gyr_shaper
+xshaper pf sh vdd vss ish gyr_shaper
 xbuffer sh out vdd vss ibuf gyr_buffer
 xbias ibias sha0 sha1 sha2 ipre_n ipre_p icomp ish ibuf vdd vss gyr_bias
 Vfb_join pre fb 0

@@ -5,7 +5,7 @@ gyrstrip loop: Tian's method on both loops, other channels moving and held
 
 * the channel with its two feedback wires broken by probes
 xcore in fb pre isink pf vcon vdd_pre vdd vss ipre_n ipre_p icomp gyr_core
-xshaper pf sh vdd_pre vss ish gyr_shaper
+xshaper pf sh vdd vss ish gyr_shaper
 xbuffer sh out vdd vss ibuf gyr_buffer
 xbias ibias sha0 sha1 sha2 ipre_n ipre_p icomp ish ibuf vdd vss gyr_bias
 Vpre_probe pre fb DC 0 AC 0

@@ -4,8 +4,6 @@
 * ports of their own, joined to pre and in one level up. The loop bench
 * breaks exactly these two wires.
 .subckt gyr_core in fb pre isink pf vcon vdd_pre vdd vss ipre_n ipre_p icomp
-* The preamplifier's vdd pin joins vdd_pre here, so that the follower
-* feeding the shaper draws from the rail that the shaper returns to.
-xpreamp in fb pre pf vcon vdd_pre vdd_pre vss ipre_n ipre_p gyr_preamp
+xpreamp in fb pre pf vcon vdd_pre vdd vss ipre_n ipre_p gyr_preamp
 xcomp pre vcon isink vdd vss icomp gyr_comp
 .ends gyr_core

@@ -15,9 +15,7 @@ XM1 sh g vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=4.08p as=4.08p pd=25.4u ps=25
 * 170 ppm/K. The CR constant Rf Cfs is kept well above the loop's own pole,
 * since with the two near each other the closed loop rang and the pulse
 * fell 12 % below its baseline 120 ns after the peak.
-* The resistor sits over an n-well tied to vdd, so that its body
-* capacitance follows the shaper's own source rather than vss.
-XRf sh g vdd rppd w=0.5u l=650u           $ 334 kOhm, CR near 31 ns
+XRf sh g vss rppd w=0.5u l=650u           $ 334 kOhm, CR near 31 ns
 
 * bias diode and cascoded load, ten times ish
 XMr2 ish ish x vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.7u ps=20.7u     $ self-cascode top
@@ -32,11 +30,10 @@ XRfilt ish nb vss rhigh w=0.5u l=150u          $ near 400 kOhm
 XMcfilt vss nb vss vss sg13_lv_nmos w=14u l=14u ad=4.76p as=4.76p pd=28.7u ps=28.7u  $ 2 pF gate capacitor
 
 * output load, sets RC with gm
-* A MIM to vdd rather than a gate capacitor to vss. With the shaper on
-* vdd_pre, its signal current then closes inside the cell instead of in the
-* shared rail, which every strip reads against its return. No MOS gate is
-* inverted between sh and the supply over the whole swing of sh.
-XCl sh vdd cap_cmim w=20u l=20u           $ 0.6 pF, slows RC against the preamplifier lag on a supply step
+* A gate capacitor rather than a MIM, so the RC constant does not add the
+* capacitor corner to the resistor corner already in CR. The shaper node
+* keeps it in inversion down to 0.48 V (ss, 1.08 V, -20 C).
+XCl vss sh vss vss sg13_lv_nmos w=6u l=6u ad=2.04p as=2.04p pd=12.7u ps=12.7u   $ about 0.43 pF, keeps 2 ns above the peaking floor at ss_cold
 
 * wiring estimate
 Cw_g g vss 10f

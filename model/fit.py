@@ -47,8 +47,8 @@ CORE_DECK = """gyrstrip model fit, preamplifier and shaper
 .include {root}/benches/testbench.inc
 .param sensor_cdet={{cdet}} leak_dc={{ileak}}
 
-xpre in fb pre pf vcon vdd_pre vdd_pre vss ipre_n ipre_p gyr_preamp
-xshaper pf sh vdd_pre vss ish gyr_shaper
+xpre in fb pre pf vcon vdd_pre vdd vss ipre_n ipre_p gyr_preamp
+xshaper pf sh vdd vss ish gyr_shaper
 xbuffer sh out vdd vss ibuf gyr_buffer
 xbias ibias sha0 sha1 sha2 ipre_n ipre_p icomp ish ibuf vdd vss gyr_bias
 Vcomp_bias icomp vss 0
