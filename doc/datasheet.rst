@@ -386,7 +386,7 @@ The ``supply_rejection`` bench steps one board path at a time by 1 mV with
 a 10 ns edge, at 10 pF and 1 uA, and reads the largest excursion of ``out``
 against the ``vss`` pin. Its figure is that excursion over the 1 MIP
 reference hit of the same run, in MIP per mV. Both returns are run. The
-table gives the figures of commit ``a7746a2`` with the core extracted:
+table gives the figures of commit ``c26e28a`` with the core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -399,33 +399,33 @@ table gives the figures of commit ``a7746a2`` with the core extracted:
    * - ``vdd_pre``
      - ``vdd_pre``
      - 0.152
-     - 0.238
-     - 0.136
+     - 0.240
+     - 0.137
    * - ``vdd``
      - ``vdd_pre``
      - 0.120
-     - 0.156
-     - 0.115
+     - 0.157
+     - 0.114
    * - ``vss``
      - ``vdd_pre``
-     - 0.083
+     - 0.088
      - 0.096
-     - 0.090
+     - 0.092
    * - ``vdd_pre``
      - ``vss``
      - 2.78
-     - 2.20
+     - 2.18
      - 2.76
    * - ``vdd``
      - ``vss``
      - 0.120
-     - 0.155
-     - 0.116
+     - 0.156
+     - 0.114
    * - ``vss``
      - ``vss``
-     - 2.62
+     - 2.61
      - 2.77
-     - 2.57
+     - 2.55
 
 The project's rows hold each path with the strip on ``vdd_pre`` to
 0.1 MIP/mV. The ``vss`` path meets it. The ``vdd_pre`` and ``vdd`` paths
@@ -435,20 +435,32 @@ step of either rail against the other reaches the shaper as a step of
 ``pf`` and is amplified by Cc/Cfs. That reads as Cf times the step, about
 0.08 MIP/mV, and the step itself at the shaper node adds to it. On the
 ``vdd_pre`` path the input's capacitance to nodes held to ``vss`` (about
-0.1 pF, mostly wiring) adds a little more. Moving the
-shaper onto ``vdd_pre`` cures both paths but makes the shaper's signal
-current flow in the shared ``vdd_pre`` rail. With all 128 channels hit at
-once the gain then rose by a quarter at 10 pF, which is the oscillation
-hazard that the split supply paths avoid, so the shaper stays on ``vdd``.
+0.1 pF, mostly wiring) adds a little more.
+
+Referring the shaper to ``vdd_pre`` instead was tried in the design
+failure notes. On its own it makes the shaper's signal current flow in the
+shared ``vdd_pre`` rail, and with all 128 channels hit at once the gain
+rose by a quarter at 10 pF, which is the oscillation hazard that the split
+supply paths avoid. With the shaper's load capacitor returned to
+``vdd_pre`` as well, most of that current closes inside the channel and a
+hit on every channel reads about 5 % high. All three paths then met 0.1
+MIP/mV (at most 0.096), but only with the preamplifier's ``vdd`` pin also
+on ``vdd_pre``. There the preamplifier's load sits about 11 mV lower
+against VCON, because it shares the drop of the 128 input devices in the
+shared rail, and after a 5 uA leakage step at ff_hot and 20 pF the gain
+read 12 % higher than before it (supply_rejection and baseline benches of
+commit ``637b6ac``, extracted core). The shaper and the preamplifier
+therefore stay on ``vdd``.
 
 The ``vdd_pre`` decoupling (50 pF per channel) returns to the gate of the
 NMOS cascode rather than to ``vss``. The cascode gate and with it the fold
 node then follow ``vdd_pre``, so the input device's gate-drain overlap no
 longer couples ``in`` to ``vss``, and the 128 channels hold no 6.4 nF
 between ``vdd_pre`` and ``vss`` to drag one rail with the other. This took
-the ``vss`` path from 0.180 to 0.083 MIP/mV at tt. At ss_cold the
-capacitor sees only 0.21 V between its gate and channel, so it is barely
-inverted and both its decoupling and the bootstrap are weaker there.
+the ``vss`` path from 0.180 to 0.083 MIP/mV at tt (commit ``a7746a2``). At
+ss_cold the capacitor sees only 0.21 V between its gate and channel, so it
+is barely inverted and both its decoupling and the bootstrap are weaker
+there.
 
 Curves
 ------

@@ -160,15 +160,59 @@ Supply steps read as charge
       over the shaper node's range, and a MIM capacitor would add its corner
       to the RC constant that the peaking-time notes of the shaper already
       find too wide, so this was not carried into the cells.
+   4. Attempt 3 carried into the cells (commit ``637b6ac`` with the core
+      extracted, reverted in ``cdd053e``): the shaper's supply port and the preamplifier's ``vdd``
+      pin joined to ``vdd_pre``, XCl a 0.6 pF MIM from ``sh`` to the
+      shaper's supply, and the body of the shaper's poly resistor on an
+      n-well at that supply. A gate capacitor between ``sh`` and the supply
+      sees only 0.3 to 0.55 V and loses up to half its capacitance over a 3
+      MIP swing, so the MIM was used. The ``supply_rejection`` bench read
+      0.088, 0.005 and 0.087 MIP/mV on the ``vdd_pre``, ``vdd`` and ``vss``
+      paths at tt, 0.089, 0.044 and 0.093 at ss_cold and 0.096, 0.005 and
+      0.094 at ff_hot, so all three rows were met. What is left is the
+      preamplifier's own lag. For 10 to 20 ns after a ``vdd_pre`` step
+      ``pf`` trails the rail, and the shaper reads Cc times the difference.
+      The larger XCl slows the RC constant against it (a 0.43 pF MIM read
+      0.103 at ff_hot), and the pulse bench still read 42.7 to 59.8 ns at
+      tt, 43.3 to 58.0 ns at ss_cold and 43.1 to 59.5 ns at ff_hot. With the
+      copies held, the gain at 10 pF was 56.7 against 59.4 mV/MIP at tt, so
+      a hit on every channel at once reads 4.7 % high (4.4 % at ff_hot, none
+      at ss_cold, in hand-edited copies of the ``supply_rejection`` deck).
+      Noise, linearity, the leakage fall and start-up held at the three
+      corners, and the fast path at tt. The baseline bench did not. At
+      ff_hot and 20 pF its check hit read 1.120 of the hit before the step
+      (1.112 with the copies held, 1.094 at commit ``c26e28a``), beyond the
+      10 % that the bench allows, so ``baseline_settle`` read 41.0 against
+      20 us. The preamplifier margin with the copies moving also fell to
+      58.1, 60.9 and 56.9 degrees at 5 pF and 5 uA at tt, ss_cold and ff_hot
+      (loop bench, same commit). The cause is the preamplifier's ``vdd``
+      pin. On ``vdd_pre`` its load sits below the drop that the 128 input
+      devices make in the shared rail, about 11 mV more than on ``vdd``,
+      while VCON follows the board, so the load loses headroom. With the pin
+      back on ``vdd`` the check read 1.097 and settled in 3.8 us, and with
+      the pin on ``vdd_pre`` and VCON 11 mV lower it read 1.081 (hand-edited
+      copies of the same deck). With the pin on ``vdd`` and the rest kept,
+      the ``vdd_pre`` path read 0.098, 0.105 and 0.109 MIP/mV and the
+      ``vss`` path 0.084, 0.100 and 0.092 at tt, ss_cold and ff_hot, with 7
+      to 8 % of crosstalk (hand-edited copies of the ``supply_rejection``
+      deck of commit ``c26e28a``). Neither version holds every row, so the
+      cells stay as at commit ``c26e28a``.
 
    The rows ``supply_rejection_vdd_pre`` and ``supply_rejection_vdd`` stay
-   open in ``signoff/pending`` with the figures of attempt 1. At ss_cold the
-   decoupling of attempt 1 is barely inverted. Drawn instead as a PMOS in
-   accumulation (gate on ``vdd_pre``, its well on ``ipre_n``) in the same
-   kind of hand-edited copy at ss_cold (circuit of commit ``a7746a2``), it
-   took the ``vss`` path from 0.092 to 0.050 MIP/mV and the ``vdd_pre``
-   path from 0.234 to 0.188. The cell does not have it yet, because the
-   rows need a well of their own on ``ipre_n`` with its taps.
+   open in ``signoff/pending``. On the kept circuit they read 0.152, 0.240
+   and 0.137 and 0.120, 0.157 and 0.114 MIP/mV at tt, ss_cold and ff_hot
+   (``supply_rejection`` bench of commit ``c26e28a``, extracted core). The
+   baseline check suggests that attempt 4 needs about 11 mV more headroom
+   for the preamplifier's load on ``vdd_pre``, from the drawn preamplifier
+   or from the VCON level. Neither was tried, and the other rows were not
+   run with VCON lowered.
+
+   At ss_cold the decoupling of attempt 1 is barely inverted. Drawn instead
+   as a PMOS in accumulation (gate on ``vdd_pre``, its well on ``ipre_n``)
+   in the same kind of hand-edited copy at ss_cold (circuit of commit
+   ``a7746a2``), it took the ``vss`` path from 0.092 to 0.050 MIP/mV and the
+   ``vdd_pre`` path from 0.234 to 0.188. The cell does not have it yet,
+   because the rows need a well of their own on ``ipre_n`` with its taps.
 
 Compensation
 ------------
