@@ -437,6 +437,16 @@ step of either rail against the other reaches the shaper as a step of
 ``vdd_pre`` path the input's capacitance to nodes held to ``vss`` (about
 0.1 pF, mostly wiring) adds a little more.
 
+Every pulse figure of this datasheet is taken with the 127 copies moving
+with this channel, as for a hit on every channel at once. A lone channel
+(copies held) reads a little more and peaks earlier. At tt it gives 60.9,
+57.7 and 49.8 mV/MIP at 5, 10 and 20 pF against 60.5, 56.4 and 47.7 with
+the copies moving, and 44.0 against 41.7 mV/MIP at ff_hot and 20 pF, so a
+hit on every channel at once reads up to 5 % low. The lone peaking time at
+tt is 39.6, 45.9 and 55.6 ns against 41.7, 48.8 and 59.1 ns (pulse bench
+of commit ``c26e28a``, extracted core, the held runs with ``copy_hold=1``
+added by hand to the bench's flattened deck).
+
 Referring the shaper to ``vdd_pre`` instead was tried in the design
 failure notes. On its own it makes the shaper's signal current flow in the
 shared ``vdd_pre`` rail, and with all 128 channels hit at once the gain
