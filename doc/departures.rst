@@ -67,6 +67,11 @@ Fast path, C1 floor and C1 discharge
    the power-up cases of the design review (R2). The booster passes
    through a cascode whose gate is on ``isink``, so it stays off while the
    fast sink and the start-up PMOS hold ``in`` low after a fast supply ramp.
+   The booster also passes through MNBL, whose gate sees ``x`` through
+   1 MOhm into 1 pF, so it starts about 1 us after the fast path engages.
+   A hit of 100 MIP keeps the fast path on for a few hundred nanoseconds
+   and so hardly moves C1, while a leakage step still gets its booster. To
+   keep the handover of a 5 uA start-up at ss_cold, MNB is 1.5 times MND.
 
 C1 in three units
    C1 is three ``cap_cmim`` units of 45 by 98 um (6.7 pF each), because one
@@ -74,16 +79,19 @@ C1 in three units
    channel pitch of 55 um.
 
 Shaper feedback and gain
-   The shaper's feedback resistor is a 280 kOhm rppd resistor rather than the
+   The shaper's feedback resistor is a 334 kOhm rppd resistor rather than the
    PMOS transistor of the architecture (section Blocks), and its load
    capacitor is an NMOS gate rather than a MIM. A MOS feedback resistor
    follows mobility, so the shaper slowed down when hot just as the
    preamplifier did, and the peaking time left its window where process
    and temperature cross. The poly resistor holds the CR constant within
    2 % over temperature, and the gate capacitor keeps the MIM corner out of
-   the RC constant. Cc/Cfs is near 17 (1.56 pF against 92 fF), which puts
+   the RC constant. Cc/Cfs is near 15 (1.42 pF against 92 fF), which puts
    the chain gain near the middle of its window once the poly resistor and
-   the quieter preamplifier have taken their share at 20 pF.
+   the quieter preamplifier have taken their share at 20 pF. The CR
+   constant (about 31 ns) sits well above the pole of the shaper's own
+   loop, whose load is about 0.43 pF, so the closed loop has a Q near 0.6
+   and the pulse no longer rings below its baseline after the peak.
 
 Decoupling onto the cascode gate
    The 50 pF of ``vdd_pre`` decoupling in each channel has its gate on
