@@ -36,13 +36,14 @@ The preamplifier is a folded-cascode charge amplifier. Its PMOS input device
 about 12.8 mV per MIP (24,000 e), and a long PMOS in triode (about
 1.7 MOhm) discharges Cf with a time constant near 0.5 us. An NMOS follower
 copies ``pre`` to ``pf``. The shaper differentiates ``pf`` through Cc
-(1.56 pF) into a PMOS common-source stage with a 280 kOhm poly resistor
-and 92 fF in its feedback, and its own loop gives the second pole of a
-band-pass that peaks about 50 ns after the charge. An NMOS follower puts
-the pulse on the hold capacitor at ``out``, positive for charge flowing
-into ``in``. The decay of Cf through the feedback resistor shows at ``out``
-as an undershoot of 10 to 15 % of the pulse, a few hundred nanoseconds
-after it.
+(1.42 pF) into a PMOS common-source stage with a 334 kOhm poly resistor
+and 92 fF in its feedback, and its own loop, loaded by about 0.43 pF,
+gives the second pole of a band-pass that peaks about 50 ns after the
+charge. An NMOS follower puts the pulse on the hold capacitor at ``out``,
+positive for charge flowing into ``in``. The decay of Cf through the
+feedback resistor is not cancelled, so the pulse falls below its baseline
+after the peak and returns over about a microsecond (section Pulse shape
+and pile-up).
 
 The compensation holds ``pre`` at VCON. A weak-inversion pair compares the
 two and integrates the difference on C1 (20 pF in three MIM units), which
@@ -51,7 +52,11 @@ single 1 MIP hit moves C1 by about 50 uV. A leakage step is taken first by
 a fast sink that conducts once ``pre`` is more than about 160 mV below
 VCON, far beyond the largest hit, and the slow loop then hands the current
 over to MC3, while the output baseline is back within 10 mV in under
-20 us. A bias bank with low-voltage cascode mirrors feeds every block from
+20 us. A large hit also drives the fast sink, which takes its charge off
+``in`` within a few hundred nanoseconds. The booster that speeds the
+handover onto C1 waits about 1 us before it follows the fast sink, so a
+hit of 100 MIP leaves C1 nearly where it was and no false pulse follows
+(section Large hits). A bias bank with low-voltage cascode mirrors feeds every block from
 one 10 uA reference, and the shaper code ``sha[2:0]`` sets the shaper
 current (40 + 10 x code uA, code 2 in every figure here).
 

@@ -1381,3 +1381,16 @@ Singular operating point
    its equation held only the time derivative of the C1 voltage. A 1 pA
    leak on that node keeps the matrix regular and moves ``pre`` by a few
    microvolts.
+
+Fast sink fitted on the wrong slope at ss_cold
+   With the booster's lag in the compensation, the model bench at ss_cold
+   fitted no booster at all (kboost 0) and its model channel never
+   settled, so ``model_agreement`` read 99.97 % (``model`` bench at ss_cold
+   on commit ``70b98c4``, extracted core). The fit took the fast sink's
+   slope from every point of its sweep between 1 uA and 0.6 of its largest
+   current, and at ss_cold the sink falls back to 2.8 uA once ``pre`` nears
+   ground and its follower turns off. That point put the edge 63 mV beyond
+   VCON instead of 171 mV below it, and the booster, read 150 mV past the
+   edge, then carried nothing. The fit now takes only the first rise of
+   the sweep, and the same run reads 18.4 uS, an edge 171 mV below VCON, a
+   booster of 0.50 and 0.79 % of peak error.

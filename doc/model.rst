@@ -224,8 +224,10 @@ The model holds one corner's operating point and has no supply, bias or
 power-up. It has no start-up device, so its power-up and any state with
 ``pre`` far above VCON other than the discharge are not described. The sink
 is fitted from 30 nA to 6 uA. The fast path and the discharge are static
-curves, and the booster's cascode, the C1 floor and the rectifier's
-threshold are left out. A 0 to 5 uA step therefore runs through the
+curves, and the booster's cascode, its 1 us lag, the C1 floor and the
+rectifier's threshold are left out, so the model's booster follows the fast
+sink at once and a large hit in the model moves C1 more than in the
+transistors. A 0 to 5 uA step therefore runs through the
 transistors' sequence (low rail, C1 overshoot, high rail, handover) with
 other timing: at tt and 20 pF the model holds the low rail for about 4 us
 against 2.8 us and the high rail for about 7 us against 4 us, and 20 us

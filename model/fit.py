@@ -555,7 +555,12 @@ def fit_comp(folder, corner, parameters):
     drive = vcon - fast["v-sweep"]
     current = -fast["i(visink)"]
     parameters["ifast_max"] = float(numpy.max(current))
-    used = (current > 1e-6) & (current < 0.6 * parameters["ifast_max"])
+
+    # Only the first rise counts. At ss_cold the sink falls back once pre
+    # nears ground and its follower turns off, and those points lie inside
+    # the same current range.
+    rise = int(numpy.argmax(current >= 0.6 * parameters["ifast_max"]))
+    used = (current > 1e-6) & (numpy.arange(len(current)) < rise)
     if numpy.count_nonzero(used) < 5:
         raise MeasureError("the fast sink sweep has too few points on its straight part")
     gfast, intercept = numpy.polyfit(drive[used], current[used], 1)
