@@ -6,7 +6,7 @@ BENCH ?= channel
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: sim bench test pytest signoff pending lock rail-check crossings crossing-runs clean gds plot model datasheet-plots records
+.PHONY: sim bench test pytest signoff pending lock rail-check crossings crossing-runs pulse-grid pulse-grid-runs clean gds plot model datasheet-plots records
 
 # the whole channel at tt, with its figures
 sim: gds model
@@ -78,6 +78,26 @@ crossing-runs: $(CROSSING_LOGS)
 build/crossings/%.log:
 	@mkdir -p build/crossings
 	-signoff sim -j 1 --out build/crossings/$(subst .,/,$*) benches/crossings/crossings.toml \
+	  $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1
+
+# gain and peaking time at every crossing of 1.08 and 1.32 V with -20 and
+# 70 C, for tt, ss and ff transistors with their own passives and for ss
+# and ff with the passives set against them, a lone hit beside a hit on
+# every channel, three runs at a time, then the grid table of
+# doc/crossings.rst
+GRID_CORNERS := tt ss_cold ff_hot $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' benches/crossings/pulse_grid.toml)
+GRID_LOGS := $(foreach corner,$(GRID_CORNERS),build/pulse_grid/pulse.$(corner).log)
+
+pulse-grid: gds model
+	rm -rf build/pulse_grid
+	$(MAKE) -j3 pulse-grid-runs
+	python3 benches/crossings/tables.py --grid build/pulse_grid doc/crossings.rst
+
+pulse-grid-runs: $(GRID_LOGS)
+
+build/pulse_grid/%.log:
+	@mkdir -p build/pulse_grid
+	-signoff sim -j 1 --out build/pulse_grid/$(subst .,/,$*) benches/crossings/pulse_grid.toml \
 	  $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1
 
 lock:

@@ -18,15 +18,19 @@ XRFN nbias nsg vss rhigh w=0.5u l=74u $ 200k
 XMFN vss nsg vss vss sg13_lv_nmos w=280u l=5u ng=28 ad=53p as=53p pd=290u ps=290u $ 15 pF, inverted
 
 * degenerated fold sink and cascode
+* Both cascodes keep the W/L that their headroom needs but no more length
+* than the gain row asks. The drain capacitance on pre and the cascode's
+* gate capacitance on fold set the rise at 20 pF, and with it the long end
+* of the peaking time.
 XMNS fold nsg nsink vss sg13_lv_nmos w=888u l=1u ng=37 ad=169p as=169p pd=896u ps=896u $ 37 units, 370 uA
 XRNS nsink vss vss rppd w=37u l=134u $ 37 parallel units, 0.35 V for low current noise
-XMNC pre ipre_n fold vss sg13_lv_nmos w=480u l=4u ng=20 ad=91p as=91p pd=490u ps=490u $ wide for low Vgs, long for gain
+XMNC pre ipre_n fold vss sg13_lv_nmos w=180u l=1.5u ng=9 ad=34p as=34p pd=185u ps=185u $ W/L 120 for low Vgs, short for a fast fold node
 
 * PMOS bias reference and cascoded load
 XMPD pbias pbias vdd vdd sg13_lv_pmos w=200u l=2u ng=8 ad=38p as=38p pd=204u ps=204u $ unit load finger, weak inversion
 XRPC pbias ipre_p vss rppd w=1u l=58u $ 0.15 V, splits 0.25 V over the load pair
 XML1 lmid psg vdd vdd sg13_lv_pmos w=600u l=2u ng=24 ad=114p as=114p pd=610u ps=610u $ 3 units, 30 uA, noise goes with current
-XML2 pre ipre_p lmid vdd sg13_lv_pmos w=600u l=2u ng=24 ad=114p as=114p pd=610u ps=610u $ weak inversion cascode
+XML2 pre ipre_p lmid vdd sg13_lv_pmos w=300u l=1u ng=12 ad=57p as=57p pd=305u ps=305u $ weak inversion cascode, small drain on pre
 
 * Load gate filter. A PMOS gate capacitor would sit near threshold here and
 * add its channel noise, so a MIM capacitor is used.

@@ -33,7 +33,7 @@ XMcfilt vss nb vss vss sg13_lv_nmos w=14u l=14u ad=4.76p as=4.76p pd=28.7u ps=28
 * A gate capacitor rather than a MIM, so the RC constant does not add the
 * capacitor corner to the resistor corner already in CR. The shaper node
 * keeps it in inversion down to 0.48 V (ss, 1.08 V, -20 C).
-XCl vss sh vss vss sg13_lv_nmos w=6u l=6u ad=2.04p as=2.04p pd=12.7u ps=12.7u   $ about 0.43 pF, keeps 2 ns above the peaking floor at ss_cold
+XCl vss sh vss vss sg13_lv_nmos w=8.45u l=8.45u ad=2.87p as=2.87p pd=17.6u ps=17.6u   $ about 0.85 pF, centres the peaking time in its window
 
 * wiring estimate
 Cw_g g vss 10f

@@ -73,7 +73,7 @@ resistor(draw, "rppd", xr + 3.0, 42.5, 3, 134, "nfoll", "vss")
 mos(draw, "nmos", 387.5, 2.5, 24, 1, 1, d="nbias", g="nbias", s="nref")
 mos(draw, "nmos", 392.7, 2.5, 888, 1, 37, d="fold", g="nsg", s="nsink")
 mos(draw, "nmos", 447.6, 2.5, 72, 1, 3, d="pf", g="nsg", s="nfoll")
-mos(draw, "nmos", 455.6, 2.5, 480, 4, 20, d="pre", g="ipre_n", s="fold")
+mos(draw, "nmos", 455.6, 2.5, 180, 1.5, 9, d="pre", g="ipre_n", s="fold")
 
 # bias resistors and gate filters above the sinks
 resistor(draw, "rhigh", 392.5, 30.0, 0.5, 147, "pbias", "psg")
@@ -86,7 +86,7 @@ y2 = 4.5
 mos(draw, "pmos", 551.0, y2, 50, 5, 5, d="vdd", g="ipre_p", s="vdd")
 mos(draw, "pmos", 581.7, y2, 200, 2, 8, d="pbias", g="pbias", s="vdd")
 mos(draw, "pmos", 604.5, y2, 600, 2, 24, d="lmid", g="psg", s="vdd")
-mos(draw, "pmos", 665.4, y2, 600, 2, 24, d="pre", g="ipre_p", s="lmid")
+mos(draw, "pmos", 665.4, y2, 300, 1, 12, d="pre", g="ipre_p", s="lmid")
 mos(draw, "pmos", 726.3, y2, 1.2, 10, 1, d="rmir", g="psg", s="vdd")
 tap(draw, "ntap1", 548.5, 2.4, 191.5, "vdd", 549.0)
 tap(draw, "ntap1", 548.5, 30.5, 191.5, "vdd", 549.0)

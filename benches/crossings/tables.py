@@ -7,8 +7,16 @@ import tomllib
 
 BEGIN = ".. tables begin"
 END = ".. tables end"
+GRID_BEGIN = ".. grid begin"
+GRID_END = ".. grid end"
 
-CONFIGURATION = os.path.join(os.path.dirname(os.path.abspath(__file__)), "crossings.toml")
+HERE = os.path.dirname(os.path.abspath(__file__))
+CONFIGURATION = os.path.join(HERE, "crossings.toml")
+GRID = os.path.join(HERE, "pulse_grid.toml")
+LIMITS = os.path.join(HERE, "..", "..", "signoff", "gyrstrip.limits.toml")
+
+# Rows of the pulse grid, the hit on every channel first
+GRID_ROWS = ("peaking_time", "peaking_time_lone_hit", "charge_gain", "charge_gain_lone_hit")
 
 BENCHES = {
     "loop": ("Preamplifier and compensation loops (bench loop)", "gyr_preamp and gyr_comp"),
@@ -142,10 +150,53 @@ def tables(folder):
     return lines, failures
 
 
-def replace_block(document, lines):
+def grid_corners(grid=GRID, limits=LIMITS):
+    """The locked corners and the grid's own, as their TOML tables."""
+    corners = []
+    for path in (limits, grid):
+        with open(path, "rb") as handle:
+            corners += tomllib.load(handle)["corner"]
+    return corners
+
+
+def grid_table(folder, corners):
+    """Gain and peaking time at every corner of the grid, from pulse.CORNER.log."""
+    body, limits, failures = [], {}, []
+    for corner in corners:
+        name = corner["name"]
+        conditions = [name, corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
+                      corner.get("res", "typical")]
+        path = os.path.join(folder, f"pulse.{name}.log")
+        try:
+            rows, _runs = read_log(path)
+        except (OSError, LogError) as error:
+            failures.append(f"{name}: {error}")
+            body.append(conditions + ["no result"] * len(GRID_ROWS))
+            continue
+        line = conditions
+        for row_name in GRID_ROWS:
+            row = rows.get(row_name)
+            if row is None:
+                line.append("no result")
+                continue
+            limits[row_name] = f"{row['limit']} {row['unit']}"
+            line.append(f"{span(row)} {row['verdict']}")
+        body.append(line)
+    header = ["corner", "process", "supply", "temp", "passives"]
+    header += [f"{row} ({limits[row]})" if row in limits else row for row in GRID_ROWS]
+    lines = grid(header, body)
+    for failure in failures:
+        lines += ["", f"No figures came from {failure}."]
+    lines += ["", "Command, for each corner::", "",
+              "    signoff sim -j 1 --out build/pulse_grid/pulse/CORNER "
+              "benches/crossings/pulse_grid.toml pulse --corner CORNER", ""]
+    return lines, failures
+
+
+def replace_block(document, lines, begin=BEGIN, end_marker=END):
     text = document.splitlines()
     try:
-        start, end = text.index(BEGIN), text.index(END)
+        start, end = text.index(begin), text.index(end_marker)
     except ValueError as error:
         raise LogError("the document lacks the table markers") from error
     if end < start:
@@ -154,14 +205,22 @@ def replace_block(document, lines):
 
 
 def main(arguments):
+    pulse_grid = arguments[:1] == ["--grid"]
+    if pulse_grid:
+        arguments = arguments[1:]
     if len(arguments) != 2:
-        print("usage: tables.py LOGS DOCUMENT", file=sys.stderr)
+        print("usage: tables.py [--grid] LOGS DOCUMENT", file=sys.stderr)
         return 2
     folder, path = arguments
     try:
-        lines, failures = tables(folder)
+        if pulse_grid:
+            lines, failures = grid_table(folder, grid_corners())
+            markers = (GRID_BEGIN, GRID_END)
+        else:
+            lines, failures = tables(folder)
+            markers = (BEGIN, END)
         with open(path) as handle:
-            document = replace_block(handle.read(), lines)
+            document = replace_block(handle.read(), lines, *markers)
     except (OSError, LogError) as error:
         print(f"tables.py: {error}", file=sys.stderr)
         return 1
