@@ -2,6 +2,7 @@ gyrstrip loop: Tian's method on both loops, other channels moving and held
 .include ../cells/gyr_core.spice
 .include testbench.inc
 .param sensor_cdet={cdet} leak_dc={ileak}
+.csparam leak_level={ileak}
 
 * the channel with its two feedback wires broken by probes
 xcore in fb pre isink pf vcon vdd_pre vdd vss ipre_n ipre_p icomp gyr_core
@@ -31,7 +32,14 @@ set wr_vecnames
 * sweeps until its current turns positive, and two finer sweeps then bracket
 * the zero. It never goes further down, because with 5 uA at ss_cold the
 * fast path then carries the leakage and again no operating point is found.
+* With no leakage C1 rests below 0.3 V at every corner, so the search
+* starts at 0.6 V. Held higher, C1 drives MC3 to microamperes against no
+* leakage, and at ff_hot Newton found no operating point at 0.8 V, after
+* which every later sweep failed as well.
 let top = 1.05
+if leak_level eq 0
+  let top = 0.6
+end
 let crossed = 0
 while crossed eq 0 and top gt 0
   let bottom = top - 25m

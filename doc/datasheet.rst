@@ -37,9 +37,11 @@ about 12.8 mV per MIP (24,000 e), and a long PMOS in triode (about
 1.7 MOhm) discharges Cf with a time constant near 0.5 us. An NMOS follower
 copies ``pre`` to ``pf``. The shaper differentiates ``pf`` through Cc
 (1.42 pF) into a PMOS common-source stage with a 334 kOhm poly resistor
-and 92 fF in its feedback, and its own loop, loaded by about 0.43 pF,
+and 92 fF in its feedback, and its own loop, loaded by about 0.85 pF,
 gives the second pole of a band-pass that peaks about 50 ns after the
-charge. An NMOS follower puts the pulse on the hold capacitor at ``out``,
+charge. Both cascodes of the preamplifier are kept short (180/1.5 um and
+300/1 um), because their capacitance on ``pre`` and ``fold`` sets the
+rise at 20 pF and with it the long end of the peaking time. An NMOS follower puts the pulse on the hold capacitor at ``out``,
 positive for charge flowing into ``in``. The decay of Cf through the
 feedback resistor is not cancelled, so the pulse falls below its baseline
 after the peak and returns over about a microsecond (section Pulse shape
@@ -442,15 +444,17 @@ step of either rail against the other reaches the shaper as a step of
 ``vdd_pre`` path the input's capacitance to nodes held to ``vss`` (about
 0.1 pF, mostly wiring) adds a little more.
 
-Every pulse figure of this datasheet is taken with the 127 copies moving
-with this channel, as for a hit on every channel at once. A lone channel
-(copies held) reads a little more and peaks earlier. At tt it gives 60.9,
-57.7 and 49.8 mV/MIP at 5, 10 and 20 pF against 60.5, 56.4 and 47.7 with
-the copies moving, and 44.0 against 41.7 mV/MIP at ff_hot and 20 pF, so a
-hit on every channel at once reads up to 5 % low. The lone peaking time at
-tt is 39.6, 45.9 and 55.6 ns against 41.7, 48.8 and 59.1 ns (pulse bench
-of commit ``c26e28a``, extracted core, the held runs with ``copy_hold=1``
-added by hand to the bench's flattened deck).
+Every pulse figure of the specification table is taken with the 127
+copies moving with this channel, as for a hit on every channel at once. A
+lone hit (copies held) reads a little more and peaks earlier. At tt it
+gives 54.1 and 48.8 mV/MIP at 5 and 20 pF against 53.8 and 47.7 with the
+copies moving, and 44.8 against 43.5 mV/MIP at ff_hot and 20 pF, so a hit
+on every channel at once reads up to 3 % low. The lone peaking time at tt
+is 44.5 and 54.9 ns against 45.7 and 58.0 ns. The short end of the
+peaking time is therefore a lone hit at 5 pF and the long end a hit on
+every channel at 20 pF, and both are held over the pulse grid in the
+crossings document (``make pulse-grid`` at commit ``ee26ac1``, extracted
+core).
 
 Referring the shaper to ``vdd_pre`` instead was tried in the design
 failure notes. On its own it makes the shaper's signal current flow in the
@@ -529,20 +533,20 @@ linearity from 0.1 to 6 MIP and ENC from 2 to 30 pF) were run on it with
 the model fitted at tt:
 
 * A leakage ramp from 0 to 5 uA over 2 ms keeps the baseline within
-  1.41 mV and the gain within 52.5 to 55.0 mV/MIP. Below about 0.4 uA the
+  1.55 mV and the gain within 49.5 to 52.4 mV/MIP. Below about 0.4 uA the
   slow pair cannot move C1 as fast as the ramp asks, so ``pre`` sags up to
-  163 mV below VCON, close to the fast sink's edge, and the gain dips by
-  about 4 %. A user whose leakage rises faster than about 2.5 nA/us from
+  162 mV below VCON, close to the fast sink's edge, and the gain dips by
+  about 5 %. A user whose leakage rises faster than about 2.5 nA/us from
   near zero should expect this.
 * With random 1 MIP hits the mean baseline moves by less than 1.5 mV up
-  to 5 MHz, but its spread grows from 4.5 mV rms at 0.1 MHz to 27.5 mV rms
-  at 5 MHz, and the mean gain loss from 0.8 % to 7.7 %. A hit 0.2 to 1 us
-  after another sits in its undershoot and reads 5 to 16 % low.
-* The deviation from a straight line is 0.25 % up to 3 MIP, 0.52 % up to
-  4 MIP and 1.4 % up to 6 MIP, where the model's compression is used
-  beyond its fit.
-* The ENC runs from 434 e at 2 pF (ss_cold, 0 uA) to 2470 e at 30 pF
-  (ff_hot, 1 uA), and at tt without leakage from 464 e at 2 pF to 2087 e
+  to 5 MHz, but its spread grows from 4.6 mV rms at 0.1 MHz to 28.2 mV rms
+  at 5 MHz, and the mean gain loss from 0.9 % to 7.8 %. A hit 0.2 to 1 us
+  after another sits in its undershoot and reads 5.7 to 19.6 % low.
+* The deviation from a straight line is 0.34 to 0.37 % up to 3 MIP,
+  0.72 % up to 4 MIP and 2.0 % up to 6 MIP, where the model's compression
+  is used beyond its fit.
+* The ENC runs from 543 e at 2 pF (ss_cold, 0 uA) to 2290 e at 30 pF
+  (ff_hot, 1 uA), and at tt without leakage from 563 e at 2 pF to 1900 e
   at 30 pF.
 
 Departures from the 5 V original

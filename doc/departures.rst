@@ -89,9 +89,15 @@ Shaper feedback and gain
    the RC constant. Cc/Cfs is near 15 (1.42 pF against 92 fF), which puts
    the chain gain near the middle of its window once the poly resistor and
    the quieter preamplifier have taken their share at 20 pF. The CR
-   constant (about 31 ns) sits well above the pole of the shaper's own
-   loop, whose load is about 0.43 pF, so the closed loop has a Q near 0.6
-   and the pulse no longer rings below its baseline after the peak.
+   constant is about 31 ns, and the load of the shaper's own loop is about
+   0.85 pF, which places the pulse in the middle of its peaking window
+   over the grid of supply, temperature and corners. The closed loop then
+   has a Q of 0.67 to 0.81 (ss_cold and ff_hot, fits of ``make records``
+   at commit ``ee26ac1``), so a little ringing adds to the undershoot of
+   the Rf Cf decay. The larger load was chosen over a longer CR constant,
+   which would keep Q lower, because the CR constant carries the rppd and
+   MIM corners and moves the hot end of the peaking time half as much
+   again as the cold end.
 
 Decoupling onto the cascode gate
    The 50 pF of ``vdd_pre`` decoupling in each channel has its gate on

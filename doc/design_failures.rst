@@ -1128,6 +1128,10 @@ Peaking time drifting with temperature at the crossings
    gain to 31 to 48 mV/MIP and stretched the peaking time to 75 ns, so it
    was dropped as well.
 
+   The hot end was closed later from the preamplifier side, whose rise at
+   20 pF had been slowed by its cascodes (note "Peaking time under 38 ns
+   at 5 pF when cold").
+
 Buffer sink without headroom at ss_cold
    With the shaper node lower, ``out`` sat at 0.16 V against a saturation
    voltage of 0.15 V. A sink twice as wide at the same ratio keeps 0.126 V.
@@ -1231,6 +1235,102 @@ Peaking time under its floor with the faster preamplifier
    ``undershoot`` and ``pileup_300ns`` were already pending, and the locked
    floor comes first.
 
+Peaking time under 38 ns at 5 pF when cold
+   A lone 1 MIP hit at 5 pF peaked after 34.0 ns at ff, 1.32 V, -20 C
+   with bcs passives, and after 36.0 to 36.6 ns at tt and -20 C, against
+   the 38 ns floor. At the same time a hit on every channel at 20 pF and
+   70 C peaked after up to 69.6 ns (ff, 1.08 V, wcs passives) against
+   65 ns. These come from the pulse grid (``signoff sim -j 7
+   benches/crossings/pulse_grid.toml pulse`` on commit ``2515c89`` with
+   the grid configuration added,
+   extracted core). The locked corners never pair the cold end with typical
+   or fast transistors and typical or bcs passives, and the pulse bench
+   had only run with the other channels moving, which adds about 2 ns at
+   5 pF and 3.5 ns at 20 pF.
+
+   The grid's spread of 35.6 ns against the 27 ns window came from four
+   parts. Cdet took 16 to 20 ns, temperature 7 to 9 ns, the passive
+   corners 3.5 to 8.7 ns and the lone hit 2 to 3.5 ns. The transistor
+   corner itself moved the pulse by under 1 ns, because the input device
+   and the shaper device run near weak inversion, where gm depends on the
+   current and the temperature far more than on the process.
+
+   The 20 pF end is the preamplifier's rise, and most of that was its
+   cascodes. XMNC (480/4 um) hung 1920 um2 of gate on ``fold``, a second
+   pole in the loop, and the drains of XMNC and XML2 (600/2 um) were most
+   of the capacitance on ``pre``. With a quarter of that drain width
+   (XMNC 120/1 um, XML2 150/2 um) the open-loop gain at 10 MHz rose from
+   39.7 to 49.0 dB at ff_hot (``preamp_gain`` deck with its AC sweep read
+   at 10 MHz, schematic). Both cascodes now keep their W/L, so their
+   headroom is unchanged, at 180/1.5 and 300/1 um. At tt, 1.08 V, 70 C and
+   20 pF the 10 to 90 % rise of ``pre`` went from 35.5 to 25.0 ns, and the
+   spread over the corners of the attempts below from 35.6 to 24.2 ns. The
+   shaper load then went from 6/6 to 8.45/8.45 um (about 0.85 pF), which
+   moves the cold end up by 6.8 ns and the hot end by 8.2 ns. The
+   open-loop gain fell from 69.7 to 67.3 dB at its worst corner (limit
+   66 dB), because the NMOS cascode's intrinsic gain, now at a shorter
+   channel, multiplies the low output resistance of the input device.
+
+   The attempts, each a copy of the tree run through the pulse bench of
+   the grid configuration at single corners (``signoff sim -j 1
+   benches/crossings/pulse_grid.toml pulse --corner CORNER --at cdet=C
+   --at copy_hold=H``, extracted core). The cold end is the lone hit at
+   5 pF at ff, 1.32 V, -20 C with bcs passives, and the hot end the worst
+   of tt, ss and ff with wcs at 1.08 V and 70 C and ff_hot, at 20 pF with
+   every channel hit.
+
+   ==================================================  ========  ========
+   change                                              cold end  hot end
+   ==================================================  ========  ========
+   none (commit ``2515c89``)                           34.0 ns   69.6 ns
+   shaper current times T/300 K (what-if)              35.3 ns   68.2 ns
+   shaper current times (T/300 K)^2 (what-if)          36.7 ns   67.0 ns
+   every bias current times T/300 K (what-if)          36.3 ns   71.0 ns
+   XMNC 120/1 um                                       33.2 ns   63.6 ns
+   XMNC 120/1 um, XML2 150/2 um                        31.2 ns   53.6 ns
+   XMNC 240/2 um, XML2 300/1 um                        32.1 ns   57.0 ns
+   XMNC 180/1.5 um, XML2 300/1 um (kept)               31.9 ns   56.1 ns
+   the same with the shaper load at 8.45/8.45 um       38.7 ns   64.3 ns
+   ==================================================  ========  ========
+
+   The what-ifs scaled the currents with a behavioural source beside the
+   shaper's bias input, or with the bench's ``ibias``, in copies only. A
+   temperature-proportional shaper current would narrow the spread by up
+   to 5 ns, but a buildable one needs a resistor, and its 10 % corner then
+   slows the wcs end and speeds the bcs end, which are the two ends of the
+   window. Every bias current proportional to temperature lost gain when
+   hot (32.1 mV/MIP at ss, 1.08 V, 70 C and 20 pF). XML2 at 150/2 um sat
+   too close to triode in the 0.25 V between ``vdd`` and ``pre``, and the
+   open-loop gain fell to 64.4 dB. A longer shaper resistor instead of the
+   heavier load moved the cold end by 1.8 ns and the hot end by 2.7 ns,
+   while the load moves them by about the same amount. A larger Cfs barely
+   moved the peaking time, because the shaper's own loop speeds up with it.
+
+   The heavier load raises the shaper's Q from 0.60 to 0.74 at tt (model
+   fits), so a little ringing adds to the Rf Cf undershoot. At 20 pF it
+   went from 9.8 to 14.1 % at tt and from 14.2 to 20.3 % at ff_hot, and a
+   hit 300 ns after another now reads 7.9 and 8.5 % low instead of 7.5 and
+   7.9 % (``pileup`` at tt and ff_hot, commit ``2515c89`` against the tree
+   of ``ee26ac1``, extracted core). Both rows were already pending. A
+   lower Q with the same cold end, a 411 kOhm resistor with a 7.6/7.6 um
+   load, read 17.1 % of undershoot but 10.1 % on the pair at ff_hot, and
+   took the hot end to 64.8 ns, so it was not kept.
+
+   On the whole grid the kept circuit reads 38.6 to 61.4 ns for a lone hit
+   and 39.8 to 64.4 ns with every channel hit, with gain from 39.3 to
+   62.0 mV/MIP (``make pulse-grid`` at commit ``ee26ac1``).
+
+Half Cfs no longer caught
+   With the 0.85 pF load, the planted fault that draws Cfs at half its
+   width reads 52.3 to 66.4 mV/MIP and 45.9 to 59.1 ns over the three
+   corners and 5 to 20 pF, inside both windows (CI run of commit
+   ``ee26ac1``, extracted core). Halving Cfs doubles Cc/Cfs, but it also
+   halves the CR constant and the feedback factor of the shaper's loop,
+   whose Q then rises, so the peak grows by only about a quarter. The
+   fault stays in as a listed miss in ``signoff/pending``. A second shaper
+   fault, the load drawn ten times too wide, reads 26.1 to 27.6 mV/MIP and
+   116 to 128 ns at tt and is caught by ``peaking_time``.
+
 Bias bank
 ---------
 
@@ -1328,6 +1428,17 @@ Strip return held at ground
    test board returns it to ``vdd_pre`` or ``vss`` at the board through
    ``strip_return_pre``.
 
+Loop bench without an operating point at ff_hot and no leakage
+   With the preamplifier's shorter cascodes, the loop bench at ff_hot,
+   5 pF and no leakage ran into signoff's 30 minute limit (CI run of
+   commit ``ee26ac1``). Its search for C1's rest level starts at 1.05 V
+   and steps down in 25 mV sweeps, and with C1 held at 0.8 V against no
+   leakage, which turns MC3 on against nothing, no operating point was
+   found. Every later sweep then failed as well, each after a transient
+   operating point. C1 rests below 0.3 V at every corner with no leakage,
+   so the search now starts at 0.6 V there, and the same run reads 76.3
+   and 97.7 degrees.
+
 Model
 -----
 
@@ -1394,3 +1505,17 @@ Fast sink fitted on the wrong slope at ss_cold
    edge, then carried nothing. The fit now takes only the first rise of
    the sweep, and the same run reads 18.4 uS, an edge 171 mV below VCON, a
    booster of 0.50 and 0.79 % of peak error.
+
+Model ENC off by up to 17 % with the faster preamplifier
+   Once the preamplifier's cascodes were shortened, ``model_noise_agreement``
+   read 13.8, 17.3 and 11.0 % at tt, ss_cold and ff_hot, the model 14 %
+   high at 5 pF and 10 % low at 20 pF (CI run of commit ``ee26ac1``,
+   extracted core). The fit took gm1 from one pole fitted to the open-loop
+   gain from 200 kHz to 10 MHz, and the open-loop gain now falls slower
+   than one pole above 1 MHz, so gm1 came out at 10.9 mS. The closed-loop
+   fit at 10 pF then made up for it with 10.8 pF of input capacitance,
+   which set the wrong slope of ENC against Cdet. gm1 is now fitted with
+   Cin, Cf and the cascode pole to the closed-loop transimpedance at 5, 10
+   and 20 pF, which gives 7.48 mS and 4.12 pF at tt, and the row reads
+   1.8, 3.2 and 3.4 % (``model_noise`` at the three corners on the same
+   tree, extracted core).

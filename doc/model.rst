@@ -20,8 +20,8 @@ parameter fit at one corner, which writes the card above.
 The example values in this document (such as the 10 uA at which the fast
 sink levels off) come from the fit at tt in the CI run of commit
 ``ef0be26``, on the extracted core, unless a paragraph names another run.
-The shaper's values (its quality factor and undershoot) come from the model
-bench at tt of commit ``48c23b6``, where the shaper was changed, also on the
+The shaper's quality factor comes from the fits of ``make records`` at
+commit ``ee26ac1``, where the shaper's load was changed, also on the
 extracted core.
 
 Equations
@@ -84,8 +84,8 @@ with a share of the unlagged drive, and the discharge takes C1 down once
 The follower and the shaper form one band-pass from ``pre`` to the shaper
 output :math:`y`, with the rate :math:`r = \tau_{sh}\,\dot y` as its second
 state and the shaper's own noise :math:`v_{sh}` added to ``pre`` at its input. With :math:`Q = 0.5` this is the CR-RC shaper with equal constants.
-The transistor shaper fits :math:`Q` near 0.6 (0.598 at tt), because its
-amplifier closes its own loop through Cfs. The output follower adds the static compression of
+The transistor shaper fits :math:`Q` of 0.67 to 0.81 (0.742 at tt), because
+its amplifier closes its own loop through Cfs. The output follower adds the static compression of
 shaper and buffer:
 
 .. math::
@@ -145,16 +145,20 @@ its layout, and reads the parameters from two block benches:
    * - parameters
      - block bench
      - how
-   * - :math:`A_0`, :math:`g_{m1}/C_L`
+   * - :math:`A_0`
      - preamplifier, shaper, buffer and bias bank on the test board (supply
        network and 127 other channels), 10 pF and 5 uA, a servo in place of
        the compensation, the feedback wire broken by a 1 V AC source
-     - one pole fitted to the open-loop gain from 200 kHz to 10 MHz
-   * - :math:`C_{in}`, :math:`C_f`, :math:`\tau_{fold}`, :math:`R_f`
-     - the same board, a 1 A AC current at the far end of the strip
+     - one pole fitted to the open-loop gain from 200 kHz to 10 MHz, whose
+       gain-bandwidth also starts the next fit
+   * - :math:`g_{m1}/C_L`, :math:`C_{in}`, :math:`C_f`, :math:`\tau_{fold}`, :math:`R_f`
+     - the same board, a 1 A AC current at the far end of the strip, at 5,
+       10 and 20 pF
      - the transimpedance to ``pre``, from 700 kHz to 30 MHz weighted by the
-       shaper's pass band for the first three, and from 20 to 700 kHz for
-       :math:`R_f`, twice in turn
+       shaper's pass band at the three Cdet for the first four, and from 20
+       to 700 kHz at 10 pF for :math:`R_f`, twice in turn. At one Cdet,
+       :math:`g_{m1}` and :math:`C_{in}` trade against each other, and the
+       open-loop gain falls slower than one pole above 1 MHz
    * - :math:`g_f`, :math:`k_{sh}`, :math:`\tau_{sh}`, :math:`Q`, :math:`g_{buf}`
      - the same run
      - the band-pass fitted to ``sh`` over ``pre`` from 100 kHz to 50 MHz,
@@ -235,10 +239,12 @@ after the step ``pre`` is about 80 mV further from VCON than in the
 transistors. These figures come from the model fitted at tt on the
 baseline bench's stimulus, beside that bench's deck of the CI run of
 commit ``8b184bb`` run again with ``pre``, ``in`` and C1 saved (extracted
-core), both outside CI. The undershoot is deeper in the model than in the
-transistors. On the model bench's stimulus (tt, 10 pF, 5 uA) the model
-falls 11.0 % of its peak below the baseline 195 ns after the hit, against
-7.3 % at 215 ns for the transistors. The fitted decay is one exponential
+core), both outside CI. The undershoot was deeper in the model than in the
+transistors at commit ``48c23b6``, with the shaper's earlier 0.3 pF load.
+On the model bench's stimulus (tt, 10 pF, 5 uA) the model fell 11.0 % of
+its peak below the baseline 195 ns after the hit, against 7.3 % at 215 ns
+for the transistors. This comparison was not run again with the present
+load. The fitted decay is one exponential
 (:math:`R_f C_f` = 0.58 us), while in the transistors the feedback device's
 gate follows about a third of each step of ``pre`` for the first few
 hundred nanoseconds, which slows the start of the decay. The pile-up record

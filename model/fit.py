@@ -31,6 +31,12 @@ CDET = 10e-12
 ILEAK = 5e-6
 LOAD_CAPACITANCE = 1e-12
 
+# The closed loop is also fitted at both ends of the Cdet range, which
+# pins gm1 and Cin apart. At one Cdet they trade against each other, and
+# the open-loop gain falls slower than one pole above 1 MHz, so the open
+# loop alone does not give gm1.
+CLOSED_CDETS = (5e-12, 20e-12)
+
 # Preamplifier loaded by the shaper and the buffer, biased by the bank, on
 # the test board with its supply network, 10 pF and 5 uA. A servo with a
 # 30-year time constant takes the compensation's place and sinks the Rf
@@ -359,11 +365,21 @@ def model_preamp_response(frequency, parameters, cdet):
     return numpy.array(results)
 
 
+def closed_name(cdet):
+    return f"core_closed_{round(cdet * 1e12)}p.dat"
+
+
 def fit_preamp(folder, corner):
     op = printed(os.path.join(folder, "core_op.txt"), ["v(in)", "v(pre)", "v(pf)", "v(vcon)", "v(sh)", "v(out)"])
     opened = complex_columns(os.path.join(folder, "core_open.dat"), ["v(pre)", "v(in)"])
     closed = complex_columns(os.path.join(folder, "core_closed.dat"), ["v(pre)", "v(pf)", "v(sh)", "v(out)"])
     frequency = closed["frequency"]
+    transimpedance = {CDET: closed["v(pre)"]}
+    for cdet in CLOSED_CDETS:
+        other = complex_columns(os.path.join(folder, closed_name(cdet)), ["v(pre)"])
+        if len(other["frequency"]) != len(frequency) or not numpy.allclose(other["frequency"], frequency):
+            raise MeasureError(f"{closed_name(cdet)} was swept differently from core_closed.dat")
+        transimpedance[cdet] = other["v(pre)"]
 
     # open-loop gain as one pole above the bias filters' doublet near 10 kHz
     gain = -opened["v(pre)"] / opened["v(in)"]
@@ -377,9 +393,9 @@ def fit_preamp(folder, corner):
     point, _ = nelder_mead(gain_cost, [math.log(1000), math.log(2 * math.pi * 1e6)], [0.5, 0.5])
     a0, pole = (float(value) for value in numpy.exp(point))
 
-    # Cf, the input capacitance and the cascode pole from the closed-loop
-    # transimpedance in the shaper's pass band, and Rf below it, where the
-    # decay sets the undershoot
+    # gm1, Cf, the input capacitance and the cascode pole from the
+    # closed-loop transimpedance in the shaper's pass band at 5, 10 and
+    # 20 pF, and Rf below it at 10 pF, where the decay sets the undershoot
     chain = abs(closed["v(sh)"] / closed["v(pre)"])
     upper = (frequency >= 700e3) & (frequency <= 30e6)
     lower = (frequency >= 20e3) & (frequency <= 700e3)
@@ -387,10 +403,15 @@ def fit_preamp(folder, corner):
     parameters = {"gm1": a0 * pole * LOAD_CAPACITANCE, "a0": a0, "cin": 5e-12, "cf": 300e-15,
                   "rf": abs(at_frequency(frequency, closed["v(pre)"], 100)), "tau_fold": 2e-9}
 
+    upper_keys = ("cin", "cf", "tau_fold", "gm1")
+
     def upper_cost(point):
-        trial = dict(parameters, cin=math.exp(point[0]), cf=math.exp(point[1]), tau_fold=math.exp(point[2]))
-        model = model_preamp_response(frequency[upper], trial, CDET)[:, 0]
-        return float(numpy.sum(weight * abs(numpy.log(model / closed["v(pre)"][upper])) ** 2))
+        trial = dict(parameters, **{key: math.exp(value) for key, value in zip(upper_keys, point)})
+        total = 0.0
+        for cdet, measured in transimpedance.items():
+            model = model_preamp_response(frequency[upper], trial, cdet)[:, 0]
+            total += float(numpy.sum(weight * abs(numpy.log(model / measured[upper])) ** 2))
+        return total
 
     def lower_cost(point):
         trial = dict(parameters, rf=math.exp(point[0]))
@@ -398,9 +419,9 @@ def fit_preamp(folder, corner):
         return float(numpy.sum(abs(numpy.log(model / closed["v(pre)"][lower])) ** 2))
 
     for _ in range(2):
-        point, _ = nelder_mead(upper_cost, [math.log(parameters[key]) for key in ("cin", "cf", "tau_fold")],
-                               [0.5, 0.2, 0.5], iterations=400)
-        parameters.update(cin=math.exp(point[0]), cf=math.exp(point[1]), tau_fold=math.exp(point[2]))
+        point, _ = nelder_mead(upper_cost, [math.log(parameters[key]) for key in upper_keys],
+                               [0.5, 0.2, 0.5, 0.3], iterations=600)
+        parameters.update({key: math.exp(value) for key, value in zip(upper_keys, point)})
         point, _ = nelder_mead(lower_cost, [math.log(parameters["rf"])], [0.2], iterations=100)
         parameters["rf"] = math.exp(point[0])
     parameters = {key: float(value) for key, value in parameters.items()}
@@ -634,6 +655,13 @@ def core_op_deck(deck):
     return head + ".control\nop\nprint v(in) v(pre) v(pf) v(vcon) v(sh) v(out) > core_op.txt\n.endc\n.end\n"
 
 
+def core_closed_deck(deck, cdet):
+    """The block bench with its closed-loop AC run alone, for another Cdet."""
+    head, rest = deck.split(".control", 1)
+    return (head + ".control\nset wr_singlescale\nset wr_vecnames\nop\nalter vbreak acmag=0\nalter iq acmag=1\n"
+            f"ac dec 20 10 1g\nwrdata {closed_name(cdet)} v(pre)\n.endc\n.end\n")
+
+
 def fit(folder, header, netlist, corner):
     core = {"header": header, "netlist": netlist, "root": ROOT, "cdet": CDET, "ileak": ILEAK}
     run_ngspice(folder, "core_op.sp", core_op_deck(CORE_DECK.format(offset=0, **core)))
@@ -647,6 +675,9 @@ def fit(folder, header, netlist, corner):
 
     # the preamplifier, with pre where the pair holds it
     run_ngspice(folder, "core.sp", CORE_DECK.format(offset=parameters["voff"], **core))
+    for cdet in CLOSED_CDETS:
+        run_ngspice(folder, f"core_{round(cdet * 1e12)}p.sp",
+                    core_closed_deck(CORE_DECK.format(offset=parameters["voff"], **dict(core, cdet=cdet)), cdet))
     parameters.update(fit_preamp(folder, corner))
     parameters["cl"] = LOAD_CAPACITANCE
     return parameters

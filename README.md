@@ -140,6 +140,10 @@ Run the shortest bench of every block at the crossings of the corner ranges (ss 
 
     make crossings
 
+Run the pulse bench on the grid of 1.08 and 1.32 V with -20 and 70 C for tt, ss and ff transistors (each with its own passives, and ss and ff with the passives set against them), with a lone hit beside a hit on every channel, three runs at a time, and rewrite the grid table of `doc/crossings.rst`. CI never runs it:
+
+    make pulse-grid
+
 Fit the behavioural model at tt, ss_cold and ff_hot, run the records that are too long for CI on it (a slow leakage ramp, pile-up from random hits, linearity up to 6 MIP and ENC against Cdet), and rewrite `doc/records.rst` with its figures. The fits take about 10 minutes, two at a time, and the records about 2 minutes. A failed fit or record is written down and makes the target fail:
 
     make records
@@ -158,7 +162,7 @@ The project needs `signoff` (the sign-off command installed on the design machin
 | folder | holds |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, `gyr_core.spice` and `gyr_channel.spice` |
-| `benches/` | plain ngspice decks, one per bench, the test board includes (`testbench.inc`, `supply.inc`, `sensor.inc`, `stimulus.inc`) and the crossing configuration (`crossings/`) |
+| `benches/` | plain ngspice decks, one per bench, the test board includes (`testbench.inc`, `supply.inc`, `sensor.inc`, `stimulus.inc`) and the crossing and pulse grid configurations (`crossings/`) |
 | `benches/blocks/` | the designers' own block benches, which gate nothing |
 | `tools/` | the measurement code that turns each deck's records into figures |
 | `tests/` | pytest tests of that code, and the planted faults |
