@@ -533,20 +533,20 @@ linearity from 0.1 to 6 MIP and ENC from 2 to 30 pF) were run on it with
 the model fitted at tt:
 
 * A leakage ramp from 0 to 5 uA over 2 ms keeps the baseline within
-  1.55 mV and the gain within 49.5 to 52.4 mV/MIP. Below about 0.4 uA the
+  1.55 mV and the gain within 49.5 to 52.3 mV/MIP. Below about 0.4 uA the
   slow pair cannot move C1 as fast as the ramp asks, so ``pre`` sags up to
   162 mV below VCON, close to the fast sink's edge, and the gain dips by
   about 5 %. A user whose leakage rises faster than about 2.5 nA/us from
   near zero should expect this.
 * With random 1 MIP hits the mean baseline moves by less than 1.5 mV up
   to 5 MHz, but its spread grows from 4.6 mV rms at 0.1 MHz to 28.2 mV rms
-  at 5 MHz, and the mean gain loss from 0.9 % to 7.8 %. A hit 0.2 to 1 us
-  after another sits in its undershoot and reads 5.7 to 19.6 % low.
-* The deviation from a straight line is 0.34 to 0.37 % up to 3 MIP,
-  0.72 % up to 4 MIP and 2.0 % up to 6 MIP, where the model's compression
-  is used beyond its fit.
-* The ENC runs from 543 e at 2 pF (ss_cold, 0 uA) to 2290 e at 30 pF
-  (ff_hot, 1 uA), and at tt without leakage from 563 e at 2 pF to 1900 e
+  at 5 MHz, and the mean gain loss from 0.8 % to 7.7 %. A hit 0.2 to 1 us
+  after another sits in its undershoot and reads 5.6 to 19.6 % low.
+* The deviation from a straight line is 0.33 to 0.37 % up to 3 MIP,
+  0.71 to 0.72 % up to 4 MIP and 2.0 % up to 6 MIP, where the model's
+  compression is used beyond its fit.
+* The ENC runs from 424 e at 2 pF (ss_cold, 0 uA) to 2515 e at 30 pF
+  (ff_hot, 1 uA), and at tt without leakage from 436 e at 2 pF to 2129 e
   at 30 pF.
 
 Departures from the 5 V original

@@ -93,7 +93,7 @@ Shaper feedback and gain
    0.85 pF, which places the pulse in the middle of its peaking window
    over the grid of supply, temperature and corners. The closed loop then
    has a Q of 0.67 to 0.81 (ss_cold and ff_hot, fits of ``make records``
-   at commit ``ee26ac1``), so a little ringing adds to the undershoot of
+   at commit ``ec184a7``), so a little ringing adds to the undershoot of
    the Rf Cf decay. The larger load was chosen over a longer CR constant,
    which would keep Q lower, because the CR constant carries the rppd and
    MIM corners and moves the hot end of the peaking time half as much

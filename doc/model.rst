@@ -21,8 +21,8 @@ The example values in this document (such as the 10 uA at which the fast
 sink levels off) come from the fit at tt in the CI run of commit
 ``ef0be26``, on the extracted core, unless a paragraph names another run.
 The shaper's quality factor comes from the fits of ``make records`` at
-commit ``ee26ac1``, where the shaper's load was changed, also on the
-extracted core.
+commit ``ec184a7``, with the shaper's present load, also on the extracted
+core.
 
 Equations
 ---------
