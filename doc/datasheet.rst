@@ -54,7 +54,13 @@ single 1 MIP hit moves C1 by about 50 uV. A leakage step is taken first by
 a fast sink that conducts once ``pre`` is more than about 160 mV below
 VCON, far beyond the largest hit, and the slow loop then hands the current
 over to MC3, while the output baseline is back within 10 mV in under
-20 us. A large hit also drives the fast sink, which takes its charge off
+20 us. Until then ``pre`` sits at its low rail and ``out`` carries false
+pulses of up to full scale, so no reading in that time is valid. After a
+0 to 5 uA step with a 10 ns edge, ``out`` swings by 434 to 560 mV and
+settles within 10 mV of its baseline 6.2 to 8.4 us after the step at tt,
+11.0 to 17.3 us at ss_cold and 2.7 to 3.8 us at ff_hot, for 5 to 20 pF
+(``baseline`` bench in the CI run named under Runs, extracted core). A
+large hit also drives the fast sink, which takes its charge off
 ``in`` within a few hundred nanoseconds. The booster that speeds the
 handover onto C1 waits about 1 us before it follows the fast sink, so a
 hit of 100 MIP leaves C1 nearly where it was and no false pulse follows
@@ -154,9 +160,13 @@ comes from. Every transistor row simulates the drawn core from its
 extracted layout (capacitance only) and the shaper, buffer and bias bank
 from their schematics with junction areas and estimated wire loads. Stretch
 rows gate nothing. The rows ``model_agreement``, ``loop_separation`` and
-``model_noise_agreement`` judge the model. The last three rows are the
-project's own: ``leakage_fall_settle`` holds a falling leakage to the 20 us
-of the baseline rows, and the other two are described with the model.
+``model_noise_agreement`` judge the model. The rows from
+``leakage_fall_settle`` on are the project's own: ``leakage_fall_settle``
+holds a falling leakage to the 20 us of the baseline rows,
+``loop_separation`` and ``model_noise_agreement`` are described with the
+model, and the others in the sections Supply rejection, Large hits and
+Pulse shape and pile-up. A status of fail there is an open item (section
+Open items).
 
 .. results begin
 
@@ -172,114 +182,114 @@ of the baseline rows, and the other two are described with the model.
      - status
    * - enc_10pf
      - ≤ 1200 e rms
-     - 897
-     - 794
-     - 1019
+     - 880
+     - 791
+     - 997
      - transistors, core extracted
      - pass
    * - enc_10pf_1ua
      - ≤ 1800 e rms
-     - 1119
-     - 1037
-     - 1227
+     - 1136
+     - 1071
+     - 1222
      - transistors, core extracted
      - pass
    * - enc_10pf_stretch (stretch)
      - ≤ 900 e rms
-     - 897
-     - 794
-     - 1019
+     - 880
+     - 791
+     - 997
      - transistors, core extracted
      - stretch, gates nothing
    * - charge_gain
      - ≥ 35 and ≤ 70 mV/MIP
-     - 45.7 to 58.3
-     - 41.4 to 53.2
-     - 40.5 to 54.9
+     - 47.7 to 53.8
+     - 41.4 to 48.9
+     - 43.5 to 50.9
      - transistors, core extracted
      - pass
    * - peaking_time
      - ≥ 38 and ≤ 65 ns
-     - 45.5 to 62.8
-     - 44.1 to 59.6
-     - 45.9 to 62.5
+     - 45.7 to 58
+     - 45.2 to 55
+     - 44.5 to 57.1
      - transistors, core extracted
      - pass
    * - linearity
      - ≤ 2 %
-     - 0.274
-     - 0.212
-     - 0.519
+     - 0.269
+     - 0.273
+     - 0.446
      - transistors, core extracted
      - pass
    * - linearity_4mip (stretch)
      - ≤ 2 %
-     - 0.616
-     - 0.418
-     - 1.23
+     - 0.61
+     - 0.513
+     - 1.09
      - transistors, core extracted
      - stretch, gates nothing
    * - baseline_shift
      - ≤ 10 mV
-     - 0.0626 to 0.114
-     - 0.0489 to 0.0546
-     - 0.042 to 0.0447
+     - 0.0791 to 0.164
+     - 0.096 to 2.92
+     - 0.0239 to 0.0241
      - transistors, core extracted
      - pass
    * - baseline_settle
      - ≤ 20 us
-     - 5.66 to 7.42
-     - 9.5 to 15
-     - 2.38 to 2.54
+     - 6.15 to 8.39
+     - 11 to 17.3
+     - 2.65 to 3.84
      - transistors, core extracted
      - pass
    * - startup_settle
      - ≤ 20 us
-     - 3.09 to 7.12
-     - 10.7 to 11.2
-     - 1.69 to 4.37
+     - 4.11 to 4.6
+     - 6.93 to 10.4
+     - 0.245 to 1.67
      - transistors, core extracted
      - pass
    * - startup_settle_ramps
      - ≤ 20 us
-     - 1.65 to 9.46
-     - 5.3 to 14.1
-     - 1.13 to 6.75
+     - 0 to 7.29
+     - 0 to 13.7
+     - 0 to 4.15
      - transistors, core extracted
      - pass
    * - startup_settle_low_leakage
      - ≤ 20 us
-     - 2.76
-     - 3.72
-     - 4.63
+     - 4
+     - 6.53
+     - 2.93
      - transistors, core extracted
      - pass
    * - preamp_phase_margin
      - ≥ 55 deg
-     - 66 to 84.3
-     - 65.5 to 91.9
-     - 65 to 87.5
+     - 73.6 to 91.3
+     - 72 to 98.6
+     - 74.5 to 93.5
      - transistors, core extracted
      - pass
    * - comp_phase_margin
      - ≥ 60 deg
-     - 77.6 to 89.7
-     - 75 to 89.2
-     - 81.7 to 100
+     - 77.5 to 89.7
+     - 74.9 to 89.2
+     - 78.2 to 97.7
      - transistors, core extracted
      - pass
    * - fast_path_phase_margin
      - ≥ 60 deg
-     - 69.7 to 77.3
-     - 68.2 to 76.7
-     - 64 to 74.9
+     - 75.1 to 79.5
+     - 67.9 to 79.9
+     - 70.4 to 76.3
      - transistors, core extracted
      - pass
    * - shaper_phase_margin
      - ≥ 60 deg
-     - 78.7
-     - 85.7
-     - 73.5
+     - 75.8
+     - 82.8
+     - 70.5
      - transistors, core extracted
      - pass
    * - mismatch_yield
@@ -291,53 +301,102 @@ of the baseline rows, and the other two are described with the model.
      - pass
    * - power
      - ≤ 1 mW
-     - 0.642
+     - 0.64
      - n/a
      - n/a
      - transistors, core extracted
      - pass
    * - channel_function_tt
      - ≥ 35 and ≤ 70 mV
-     - 54.3
+     - 51.4
      - n/a
      - n/a
      - transistors, core extracted
      - pass
    * - channel_function
      - ≥ 35 and ≤ 70 mV
-     - 54.3
-     - 45.9
-     - 52.4
+     - 51.4
+     - 42.4
+     - 49.9
      - transistors, core extracted
      - pass
    * - model_agreement
      - ≤ 3 %
-     - 0.158
-     - 0.616
-     - 1.02
+     - 0.703
+     - 0.676
+     - 0.262
      - model, fitted to the blocks, against the transistor channel
      - pass
    * - leakage_fall_settle
      - ≤ 20 us
-     - 10.4 to 13.3
-     - 10.2 to 13.1
-     - 5.87 to 7.48
+     - 10.6 to 13.5
+     - 10.8 to 13.2
+     - 5.91 to 7.48
      - transistors, core extracted
      - pass
    * - loop_separation
      - ≥ 4 times
-     - 7.78
-     - 5.38
-     - 8.47
+     - 7.86
+     - 5.37
+     - 9.06
      - model, fitted to the blocks
      - pass
    * - model_noise_agreement
      - ≤ 10 %
-     - 3.23
-     - 2.06
-     - 4.49
+     - 1.78
+     - 3.24
+     - 3.38
      - model against the transistor channel
      - pass
+   * - supply_rejection_vdd_pre
+     - ≤ 0.1 MIP/mV
+     - 0.147
+     - 0.238
+     - 0.131
+     - transistors, core extracted
+     - fail
+   * - supply_rejection_vdd
+     - ≤ 0.1 MIP/mV
+     - 0.125
+     - 0.164
+     - 0.119
+     - transistors, core extracted
+     - fail
+   * - supply_rejection_vss
+     - ≤ 0.1 MIP/mV
+     - 0.0749
+     - 0.087
+     - 0.0807
+     - transistors, core extracted
+     - pass
+   * - large_hit_false_pulse
+     - ≤ 0.2 MIP
+     - 0.0462
+     - 0.0754
+     - 0.0796
+     - transistors, core extracted
+     - pass
+   * - large_hit_recovery
+     - ≤ 3 us
+     - 3
+     - 5
+     - 2.5
+     - transistors, core extracted
+     - fail
+   * - undershoot
+     - ≤ 2 %
+     - 13.9 to 14.1
+     - 9.19 to 9.96
+     - 20.2 to 20.3
+     - transistors, core extracted
+     - fail
+   * - pileup_300ns
+     - ≤ 3 %
+     - 7.71 to 7.94
+     - 8.21 to 8.53
+     - 8.08 to 8.5
+     - transistors, core extracted
+     - fail
 
 .. results end
 
@@ -362,13 +421,13 @@ ratios, from the parameters that the model bench fits at 5 uA:
      - ss_cold
      - ff_hot
    * - C1/(Gm1 gm3 Rf) over Rf Cf (``loop_separation``)
-     - 7.78
-     - 5.38
-     - 8.47
+     - 7.86
+     - 5.37
+     - 9.06
    * - C1/gm3 over 2 Cf/Gm1 (the APVD_DC form)
      - 0.37
-     - 0.59
-     - 0.37
+     - 0.58
+     - 0.39
 
 The APVD_DC form stays below 1, so the channel does not meet the
 specification's rule as it is written. With the pair no longer discharging
@@ -376,6 +435,81 @@ Cf, its 2 Cf/Gm1 term is no time constant of this loop, and the first ratio
 is the one that keeps the slow loop clear of the preamplifier, which the
 compensation loop's phase margin confirms. This is listed below among the
 departures.
+
+Pulse shape and pile-up
+-----------------------
+
+The shaper differentiates ``pf`` with its CR constant (about 31 ns), and
+its own loop forms the second pole with a Q of 0.67 to 0.81. The decay of
+Cf through the feedback resistor (0.47 to 0.59 us in the model fits) is
+not cancelled, so it reaches the shaper's differentiation as a slow tail
+of the other sign, and the loop's Q adds a little ringing. After its peak
+a lone hit therefore falls below its baseline and returns over about a
+microsecond, and a hit that lands in that undershoot reads low by its
+depth there. The ``pileup`` bench reads both at 5, 10 and 20 pF (CI run
+named under Runs, extracted core, and the Q and the decay from that run's
+model fits):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - ``undershoot``, deepest excursion below the baseline after a lone
+       1 MIP hit, in % of its peak
+     - 13.9 to 14.1
+     - 9.19 to 9.96
+     - 20.2 to 20.3
+     - 2
+   * - ``pileup_300ns``, error of a 1 MIP hit 300 ns after another, in %
+     - 7.71 to 7.94
+     - 8.21 to 8.53
+     - 8.08 to 8.50
+     - 3
+
+Both rows are the project's own and stand open. Cancelling the tail with
+a pole-zero network met them, but the network passed every slow move of
+``pre`` to ``out`` and broke the baseline rows (design failure note
+"Undershoot of 12 % after every pulse"). The model's records give the
+baseline and gain under random hits up to 5 MHz.
+
+Large hits
+----------
+
+A hit far beyond the linear range takes ``pre`` past the fast path's edge,
+and the fast sink takes its charge off ``in``. The booster waits about
+1 us before it follows the fast sink, so C1 stays nearly where it was.
+The ``large_hit`` bench puts hits of 100 MIP on 1 uA of settled leakage at
+10 pF and follows each with 1 MIP check hits (CI run named under Runs,
+extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - ``large_hit_false_pulse``, largest excursion of ``out`` above its
+       baseline after the hit has ended, in MIP
+     - 0.046
+     - 0.075
+     - 0.080
+     - 0.2
+   * - ``large_hit_recovery``, delay after the hit from which every check
+       hit reads within 5 %, in us
+     - 3.0
+     - 5.0
+     - 2.5
+     - 3
+
+The recovery is missed at ss_cold, where ``pre`` returns from the fast
+path's edge with the Rf Cf constant (design failure note "False pulse
+after a large hit"), and stands open.
 
 Supply rejection
 ----------------
@@ -393,7 +527,8 @@ The ``supply_rejection`` bench steps one board path at a time by 1 mV with
 a 10 ns edge, at 10 pF and 1 uA, and reads the largest excursion of ``out``
 against the ``vss`` pin. Its figure is that excursion over the 1 MIP
 reference hit of the same run, in MIP per mV. Both returns are run. The
-table gives the figures of commit ``c26e28a`` with the core extracted:
+table gives the figures of the CI run named under Runs, with the core
+extracted:
 
 .. list-table::
    :header-rows: 1
@@ -405,34 +540,34 @@ table gives the figures of commit ``c26e28a`` with the core extracted:
      - ff_hot
    * - ``vdd_pre``
      - ``vdd_pre``
-     - 0.152
-     - 0.240
-     - 0.137
+     - 0.147
+     - 0.238
+     - 0.131
    * - ``vdd``
      - ``vdd_pre``
-     - 0.120
-     - 0.157
-     - 0.114
+     - 0.125
+     - 0.164
+     - 0.119
    * - ``vss``
      - ``vdd_pre``
-     - 0.088
-     - 0.096
-     - 0.092
+     - 0.075
+     - 0.087
+     - 0.081
    * - ``vdd_pre``
      - ``vss``
-     - 2.78
-     - 2.18
+     - 2.79
+     - 2.29
      - 2.76
    * - ``vdd``
      - ``vss``
+     - 0.124
+     - 0.163
      - 0.120
-     - 0.156
-     - 0.114
    * - ``vss``
      - ``vss``
-     - 2.61
-     - 2.77
-     - 2.55
+     - 2.63
+     - 2.80
+     - 2.56
 
 The project's rows hold each path with the strip on ``vdd_pre`` to
 0.1 MIP/mV. The ``vss`` path meets it. The ``vdd_pre`` and ``vdd`` paths
@@ -452,9 +587,11 @@ copies moving, and 44.8 against 43.5 mV/MIP at ff_hot and 20 pF, so a hit
 on every channel at once reads up to 3 % low. The lone peaking time at tt
 is 44.5 and 54.9 ns against 45.7 and 58.0 ns. The short end of the
 peaking time is therefore a lone hit at 5 pF and the long end a hit on
-every channel at 20 pF, and both are held over the pulse grid in the
-crossings document (``make pulse-grid`` at commit ``ee26ac1``, extracted
-core).
+every channel at 20 pF. Over the pulse grid of the crossings document the
+peaking time runs from 38.6 ns for a lone hit at 5 pF (ss transistors
+with bcs passives, 1.08 V, -20 C) to 64.4 ns for a hit on every channel
+at 20 pF (ss, 1.32 V, 70 C), so its window keeps 0.6 ns at each end
+(``make pulse-grid`` at commit ``ee26ac1``, extracted core).
 
 Referring the shaper to ``vdd_pre`` instead was tried in the design
 failure notes. On its own it makes the shaper's signal current flow in the
@@ -509,7 +646,8 @@ fitted from 0.25 to 3 MIP.
 .. image:: baseline.png
 
 ``out`` through a 0 to 5 uA leakage step with a 10 ns edge. The fast sink
-takes the step and the slow loop hands it over to MC3.
+takes the step and the slow loop hands it over to MC3. Until the baseline
+is back, ``out`` swings between its rails in bouts.
 
 .. image:: startup.png
 
@@ -584,8 +722,9 @@ Fast path and start-up device
    The original's leakage changed slowly, so its slow loop alone could
    follow it. Here a leakage step of 5 uA would park tens of pC on the input
    before the slow loop moved, so a fast sink beyond a 160 mV edge takes the
-   step within a microsecond, lagged so that its own loop through the
-   preamplifier keeps 60 degrees. A start-up PMOS from ``pre`` to ``in``
+   step, lagged so that its own loop through the preamplifier keeps
+   60 degrees, and the slow loop hands the current over to MC3 while
+   ``out`` is not yet valid (section How it works). A start-up PMOS from ``pre`` to ``in``
    charges the input at power-up with no leakage, and a timer shorts the
    preamplifier's gate filters for the first 20 us after power-up. Neither
    has a counterpart in the original.
@@ -604,20 +743,51 @@ Open items
 ----------
 
 Each open item is listed in ``signoff/pending`` with its reason and stays
-printed by CI. Every row of the specification is met at the three corners.
-Two of the project's own rows stay open, the rejection of the ``vdd_pre``
-and ``vdd`` paths (section Supply rejection), and one case outside the
-locked corners:
+printed by CI. Every row of the specification is met at the three corners
+and at every crossing run outside CI. Five of the project's own rows stay
+open, with these figures in the CI run named under Runs:
 
-Peaking time at the hot crossings
-   At 20 pF the peaking time reads 66.5 to 71.1 ns against 65 ns where
-   slow or skewed transistors meet 70 C at 1.08 V, and where fast
-   transistors meet wcs passives at 1.32 V and 70 C (``make crossings`` of
-   commit ``5e00b67``, extracted core). The poly and MIM spread of the CR
-   constant and the slower preamplifier rise when hot add up to more than
-   the window, and eight shaper variants, recorded in the design failure
-   notes, did not close it. The locked corners are met with 2.2 ns to
-   spare.
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - ``supply_rejection_vdd_pre`` (section Supply rejection), MIP/mV
+     - 0.147
+     - 0.238
+     - 0.131
+     - 0.1
+   * - ``supply_rejection_vdd``, MIP/mV
+     - 0.125
+     - 0.164
+     - 0.119
+     - 0.1
+   * - ``large_hit_recovery`` (section Large hits), us
+     - 3.0
+     - 5.0
+     - 2.5
+     - 3
+   * - ``undershoot`` (section Pulse shape and pile-up), %
+     - 13.9 to 14.1
+     - 9.19 to 9.96
+     - 20.2 to 20.3
+     - 2
+   * - ``pileup_300ns``, %
+     - 7.71 to 7.94
+     - 8.21 to 8.53
+     - 8.08 to 8.50
+     - 3
+
+One planted fault is a listed miss. With the shaper's 0.85 pF load a Cfs
+drawn at half its width keeps the gain inside its window (52.3 to
+66.4 mV/MIP), so no pulse row catches it, while a second planted fault on
+the shaper's load is caught.
+
+The stretch row ``enc_10pf_stretch`` is missed at ff_hot (997 e against
+900 e) and gates nothing.
 
 Runs
 ----
@@ -628,17 +798,19 @@ Runs
    * - figures
      - run
      - source
-   * - specification table, loop ratios, curves
-     - ``bash .ci/run`` of commit ``ef0be26`` on a clean clone with an
-       empty HOME (8 cores, 22 minutes), which ran ``signoff run`` on
+   * - specification table, loop ratios, the settling and swing after a
+       leakage step, the sections Pulse shape and pile-up and Large hits,
+       open items, curves
+     - ``bash .ci/run`` of commit ``2a70c60`` on a clean clone with an
+       empty HOME (8 cores, 23 minutes), which ran ``signoff run`` on
        both configurations
      - transistors with the core extracted, and the model where marked
    * - records
-     - ``make records`` at commit ``ef0be26``
+     - ``make records`` at commit ``ec184a7``
      - model
-   * - crossings
-     - ``make crossings`` at commit ``5e00b67``
+   * - crossings, pulse grid, lone hit
+     - ``make crossings`` and ``make pulse-grid`` at commit ``ee26ac1``
      - transistors with the core extracted
    * - layout picture
-     - ``make plot``
+     - ``make plot`` at commit ``ec184a7``
      - the layout scripts

@@ -59,11 +59,13 @@ Fast path, C1 floor and C1 discharge
    near 50 kHz), so the path keeps its DC conductance but the loop crosses
    on the direct quarter near 2 MHz, and the booster is half the sink
    current. A 5 uA step with a 10 ns edge now takes ``pre`` to its low rail
-   for up to about 7 us (ss_cold, 20 pF, schematic, in a ``signoff sim
-   signoff/gyrstrip.toml baseline --corner ss_cold`` run with inner nodes
-   saved) before the lagged sink and the booster
-   take over, because a loop slow enough to be stable cannot absorb the
-   step inside the 150 mV window. The C1 floor and the C1 discharge were added for
+   for about 6 us before the lagged sink and the booster take over,
+   because a loop slow enough to be stable cannot absorb the step inside
+   the 150 mV window, and ``out`` settles within 10 mV of its baseline
+   only 17.3 us after the step (ss_cold, 20 pF, ``baseline`` bench in the
+   CI run of commit ``2a70c60``, extracted core, with ``pre`` read from
+   the same deck run again with it saved). Until then ``out`` carries
+   false pulses of up to full scale. The C1 floor and the C1 discharge were added for
    the power-up cases of the design review (R2). The booster passes
    through a cascode whose gate is on ``isink``, so it stays off while the
    fast sink and the start-up PMOS hold ``in`` low after a fast supply ramp.

@@ -1,6 +1,6 @@
 # gyrstrip
 
-gyrstrip is one DC-coupled readout channel for silicon microstrip sensors, in IHP SG13G2 with 1.2 V sg13_lv devices. A folded-cascode charge amplifier with a MOS feedback resistor integrates the strip charge, a first-order CR-RC shaper forms a pulse that peaks near 50 ns, and a source follower holds it on a 1 pF capacitor. A slow loop per channel compares the preamplifier output with VCON and sinks up to 5 uA of strip leakage at the input, so the strips need neither coupling capacitors nor bias resistors. A large-signal fast path takes a leakage step within a microsecond and hands the current over to the slow loop. A cascode mirror bank biases everything from one 10 uA reference.
+gyrstrip is one DC-coupled readout channel for silicon microstrip sensors, in IHP SG13G2 with 1.2 V sg13_lv devices. A folded-cascode charge amplifier with a MOS feedback resistor integrates the strip charge, a first-order CR-RC shaper forms a pulse that peaks near 50 ns, and a source follower holds it on a 1 pF capacitor. A slow loop per channel compares the preamplifier output with VCON and sinks up to 5 uA of strip leakage at the input, so the strips need neither coupling capacitors nor bias resistors. A large-signal fast path takes a leakage step and hands the current over to the slow loop. Until the output baseline has settled after such a step (`baseline_settle` below), the output carries false pulses and no reading is valid. A cascode mirror bank biases everything from one 10 uA reference.
 
 ```
                  vdd_pre                          vdd
@@ -17,49 +17,56 @@ gyrstrip is one DC-coupled readout channel for silicon microstrip sensors, in IH
 
 ## Results
 
-The table is written by `python3 tools/results_table.py build/signoff/gyrstrip README.md` from the report of the `signoff run signoff/gyrstrip.toml` named below. Every row simulates the channel with both cells of the core, `gyr_preamp` and `gyr_comp`, extracted from their layouts by Magic (capacitance only), and the shaper, buffer and bias bank from their schematics with junction areas and estimated wire loads. The netlist column gives signoff's own name for the netlist of each row, which is "schematic" here because three blocks have no layout, and the run's notes list them. Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0, 0.1, 1 and 5 uA, ramps of 1, 10 and 100 us, as the row names them). Stretch rows gate nothing. Three rows judge the behavioural model: `model_agreement` compares its 1 MIP peak with the transistor channel's, `loop_separation` holds the fitted compensation (C1/(Gm1 gm3 Rf) over Rf Cf at 5 uA), and `model_noise_agreement` its ENC against the transistors'. The last three rows are the project's own, and `leakage_fall_settle` holds a leakage falling from 5 uA to 0 to the 20 us of the baseline rows.
+The table is written by `python3 tools/results_table.py build/signoff/gyrstrip README.md` from the report of the `signoff run signoff/gyrstrip.toml` named below. Every row simulates the channel with both cells of the core, `gyr_preamp` and `gyr_comp`, extracted from their layouts by Magic (capacitance only), and the shaper, buffer and bias bank from their schematics with junction areas and estimated wire loads. The netlist column gives signoff's own name for the netlist of each row, which is "schematic" here because three blocks have no layout, and the run's notes list them. Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0, 0.1, 1 and 5 uA, ramps of 1, 10 and 100 us, as the row names them). Stretch rows gate nothing. Three rows judge the behavioural model: `model_agreement` compares its 1 MIP peak with the transistor channel's, `loop_separation` holds the fitted compensation (C1/(Gm1 gm3 Rf) over Rf Cf at 5 uA), and `model_noise_agreement` its ENC against the transistors'. The rows from `leakage_fall_settle` on are the project's own: `leakage_fall_settle` holds a leakage falling from 5 uA to 0 to the 20 us of the baseline rows, the three `supply_rejection` rows hold a 1 mV step on each board path to 0.1 MIP, the two `large_hit` rows hold the false pulse and the recovery after a 100 MIP hit, and `undershoot` and `pileup_300ns` hold the pulse's undershoot and a hit 300 ns after another. Their failures are the open items of `signoff/pending`.
 
-The run is the `bash .ci/run` of commit `ef0be26` on a clean clone with an empty HOME (8 cores, 22 minutes). 69 pytest tests passed, and both `signoff/gyr_core.toml` and `signoff/gyrstrip.toml` gave SIGNOFF PASS. The one item left in `signoff/pending` is a case outside the locked corners (the peaking time at the hot crossings), which no check of these configurations judges.
+The run is the `bash .ci/run` of commit `2a70c60` on a clean clone with an empty HOME (8 cores, 23 minutes). 107 pytest tests passed, `signoff/gyr_core.toml` gave SIGNOFF PASS and `signoff/gyrstrip.toml` SIGNOFF OPEN. Every row of the specification passed at every corner. What stands open is the six items of `signoff/pending`: five rows of the project's own (`supply_rejection_vdd_pre`, `supply_rejection_vdd`, `large_hit_recovery`, `undershoot` and `pileup_300ns`, each with status fail below) and one planted fault that the pulse rows no longer catch (a Cfs at half its width, a listed miss).
 
 <!-- results begin -->
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| enc_10pf | ≤ 1200 e rms | 897 | 794 | 1019 | schematic | pass |
-| enc_10pf_1ua | ≤ 1800 e rms | 1119 | 1037 | 1227 | schematic | pass |
-| enc_10pf_stretch (stretch) | ≤ 900 e rms | 897 | 794 | 1019 | schematic | stretch, gates nothing |
-| charge_gain | ≥ 35 and ≤ 70 mV/MIP | 45.7 to 58.3 | 41.4 to 53.2 | 40.5 to 54.9 | schematic | pass |
-| peaking_time | ≥ 38 and ≤ 65 ns | 45.5 to 62.8 | 44.1 to 59.6 | 45.9 to 62.5 | schematic | pass |
-| linearity | ≤ 2 % | 0.274 | 0.212 | 0.519 | schematic | pass |
-| linearity_4mip (stretch) | ≤ 2 % | 0.616 | 0.418 | 1.23 | schematic | stretch, gates nothing |
-| baseline_shift | ≤ 10 mV | 0.0626 to 0.114 | 0.0489 to 0.0546 | 0.042 to 0.0447 | schematic | pass |
-| baseline_settle | ≤ 20 us | 5.66 to 7.42 | 9.5 to 15 | 2.38 to 2.54 | schematic | pass |
-| startup_settle | ≤ 20 us | 3.09 to 7.12 | 10.7 to 11.2 | 1.69 to 4.37 | schematic | pass |
-| startup_settle_ramps | ≤ 20 us | 1.65 to 9.46 | 5.3 to 14.1 | 1.13 to 6.75 | schematic | pass |
-| startup_settle_low_leakage | ≤ 20 us | 2.76 | 3.72 | 4.63 | schematic | pass |
-| preamp_phase_margin | ≥ 55 deg | 66 to 84.3 | 65.5 to 91.9 | 65 to 87.5 | schematic | pass |
-| comp_phase_margin | ≥ 60 deg | 77.6 to 89.7 | 75 to 89.2 | 81.7 to 100 | schematic | pass |
-| fast_path_phase_margin | ≥ 60 deg | 69.7 to 77.3 | 68.2 to 76.7 | 64 to 74.9 | schematic | pass |
-| shaper_phase_margin | ≥ 60 deg | 78.7 | 85.7 | 73.5 | schematic | pass |
+| enc_10pf | ≤ 1200 e rms | 880 | 791 | 997 | schematic | pass |
+| enc_10pf_1ua | ≤ 1800 e rms | 1136 | 1071 | 1222 | schematic | pass |
+| enc_10pf_stretch (stretch) | ≤ 900 e rms | 880 | 791 | 997 | schematic | stretch, gates nothing |
+| charge_gain | ≥ 35 and ≤ 70 mV/MIP | 47.7 to 53.8 | 41.4 to 48.9 | 43.5 to 50.9 | schematic | pass |
+| peaking_time | ≥ 38 and ≤ 65 ns | 45.7 to 58 | 45.2 to 55 | 44.5 to 57.1 | schematic | pass |
+| linearity | ≤ 2 % | 0.269 | 0.273 | 0.446 | schematic | pass |
+| linearity_4mip (stretch) | ≤ 2 % | 0.61 | 0.513 | 1.09 | schematic | stretch, gates nothing |
+| baseline_shift | ≤ 10 mV | 0.0791 to 0.164 | 0.096 to 2.92 | 0.0239 to 0.0241 | schematic | pass |
+| baseline_settle | ≤ 20 us | 6.15 to 8.39 | 11 to 17.3 | 2.65 to 3.84 | schematic | pass |
+| startup_settle | ≤ 20 us | 4.11 to 4.6 | 6.93 to 10.4 | 0.245 to 1.67 | schematic | pass |
+| startup_settle_ramps | ≤ 20 us | 0 to 7.29 | 0 to 13.7 | 0 to 4.15 | schematic | pass |
+| startup_settle_low_leakage | ≤ 20 us | 4 | 6.53 | 2.93 | schematic | pass |
+| preamp_phase_margin | ≥ 55 deg | 73.6 to 91.3 | 72 to 98.6 | 74.5 to 93.5 | schematic | pass |
+| comp_phase_margin | ≥ 60 deg | 77.5 to 89.7 | 74.9 to 89.2 | 78.2 to 97.7 | schematic | pass |
+| fast_path_phase_margin | ≥ 60 deg | 75.1 to 79.5 | 67.9 to 79.9 | 70.4 to 76.3 | schematic | pass |
+| shaper_phase_margin | ≥ 60 deg | 75.8 | 82.8 | 70.5 | schematic | pass |
 | mismatch_yield | ≥ 0.95 | n/a | n/a | n/a | schematic | pass |
-| power | ≤ 1 mW | 0.642 | n/a | n/a | schematic | pass |
-| channel_function_tt | ≥ 35 and ≤ 70 mV | 54.3 | n/a | n/a | schematic | pass |
-| channel_function | ≥ 35 and ≤ 70 mV | 54.3 | 45.9 | 52.4 | schematic | pass |
-| model_agreement | ≤ 3 % | 0.158 | 0.616 | 1.02 | schematic | pass |
-| leakage_fall_settle | ≤ 20 us | 10.4 to 13.3 | 10.2 to 13.1 | 5.87 to 7.48 | schematic | pass |
-| loop_separation | ≥ 4 times | 7.78 | 5.38 | 8.47 | schematic | pass |
-| model_noise_agreement | ≤ 10 % | 3.23 | 2.06 | 4.49 | schematic | pass |
+| power | ≤ 1 mW | 0.64 | n/a | n/a | schematic | pass |
+| channel_function_tt | ≥ 35 and ≤ 70 mV | 51.4 | n/a | n/a | schematic | pass |
+| channel_function | ≥ 35 and ≤ 70 mV | 51.4 | 42.4 | 49.9 | schematic | pass |
+| model_agreement | ≤ 3 % | 0.703 | 0.676 | 0.262 | schematic | pass |
+| leakage_fall_settle | ≤ 20 us | 10.6 to 13.5 | 10.8 to 13.2 | 5.91 to 7.48 | schematic | pass |
+| loop_separation | ≥ 4 times | 7.86 | 5.37 | 9.06 | schematic | pass |
+| model_noise_agreement | ≤ 10 % | 1.78 | 3.24 | 3.38 | schematic | pass |
+| supply_rejection_vdd_pre | ≤ 0.1 MIP/mV | 0.147 | 0.238 | 0.131 | schematic | fail |
+| supply_rejection_vdd | ≤ 0.1 MIP/mV | 0.125 | 0.164 | 0.119 | schematic | fail |
+| supply_rejection_vss | ≤ 0.1 MIP/mV | 0.0749 | 0.087 | 0.0807 | schematic | pass |
+| large_hit_false_pulse | ≤ 0.2 MIP | 0.0462 | 0.0754 | 0.0796 | schematic | pass |
+| large_hit_recovery | ≤ 3 us | 3 | 5 | 2.5 | schematic | fail |
+| undershoot | ≤ 2 % | 13.9 to 14.1 | 9.19 to 9.96 | 20.2 to 20.3 | schematic | fail |
+| pileup_300ns | ≤ 3 % | 7.71 to 7.94 | 8.21 to 8.53 | 8.08 to 8.5 | schematic | fail |
 <!-- results end -->
 
-The mismatch row is the share of 40 fixed-seed samples at ss_cold that hold the gain at 5 and 20 pF and keep `pre` within 60 mV of VCON at 5 uA, which the bench reaches by a leakage step from no leakage. All 40 samples passed, with offsets of 0.29 to 16.9 mV and gains of 40.9 to 53.7 mV/MIP. Power is read at the channel's own pins. The phase margins are the lower of two runs, with the 127 other channels on the shared rail moving with this one and held still. The open rows are listed with their reasons in `signoff/pending`, and `doc/design_review.rst` gives the review findings with the runs that cover them.
+The mismatch row is the share of 40 fixed-seed samples at ss_cold that hold the gain at 5 and 20 pF and keep `pre` within 60 mV of VCON at 5 uA, which the bench reaches by a leakage step from no leakage. All 40 samples passed, with offsets of 0.21 to 16.4 mV and gains of 40.9 to 49.5 mV/MIP. Power is read at the channel's own pins. The phase margins are the lower of two runs, with the 127 other channels on the shared rail moving with this one and held still. The open rows are listed with their reasons in `signoff/pending`, and `doc/design_review.rst` gives the review findings with the runs that cover them.
 
-The drawn core has its own configuration, `signoff/gyr_core.toml`, with DRC, LVS, extraction, one row on each cell alone and the planted layout fault. Its figures below come from the same CI run (commit `ef0be26`, SIGNOFF PASS) and from the extracted layouts:
+The drawn core has its own configuration, `signoff/gyr_core.toml`, with DRC, LVS, extraction, one row on each cell alone and the planted layout fault. Its figures below come from the same CI run (commit `2a70c60`, SIGNOFF PASS) and from the extracted layouts:
 
 | check or row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | DRC, kit deck | 0 errors on both cells | | | 0 |
-| LVS | match (39 devices and 10 ports in `gyr_preamp`, 57 devices and 6 ports in `gyr_comp`) | | | match |
-| extracted wiring | 3567 fF in `gyr_preamp`, 1255 fF in `gyr_comp` | | | |
-| preamp_open_loop_gain, 100 Hz (extracted) | 70.8 dB | 69.7 dB | 70.1 dB | ≥ 66 dB |
+| LVS | match (39 devices and 10 ports in `gyr_preamp`, 60 devices and 6 ports in `gyr_comp`) | | | match |
+| extracted wiring | 3258 fF in `gyr_preamp`, 1346 fF in `gyr_comp` | | | |
+| preamp_open_loop_gain, 100 Hz (extracted) | 68.2 dB | 67.8 dB | 67.3 dB | ≥ 66 dB |
 | comp_max_sink (extracted) | 22.9 uA | 17.4 uA | 27.5 uA | ≥ 5 uA |
 | planted layout fault (replica source on `fb`) | caught by LVS | | | caught |
 
@@ -70,9 +77,9 @@ The drawn core has its own configuration, `signoff/gyr_core.toml`, with DRC, LVS
 | configuration | `signoff run --release` | what stands open |
 |---|---|---|
 | `signoff/gyr_core.toml` | SIGNOFF PASS (DRC, LVS, extraction, both cell rows, the layout fault) | nothing |
-| `signoff/gyrstrip.toml` | SIGNOFF PASS (22 of 22 spec items at every corner, both circuit faults caught) | nothing that signoff judges |
+| `signoff/gyrstrip.toml` | SIGNOFF FAIL (24 of 29 spec items at every corner, 2 of 3 planted faults caught) | the five rows of the project's own and the Cfs fault of `signoff/pending` |
 
-The pending list still holds one case outside the locked corners, which no configuration judges: the peaking time at 20 pF reads 66.5 to 71.1 ns against 65 ns where slow, skewed or wcs-loaded transistors meet 70 C (`make crossings` of commit `5e00b67`). Analysis and eight recorded shaper attempts show it out of reach with this shaper, as `signoff/pending` and the design failure notes say. The stretch row `enc_10pf_stretch` is missed at ff_hot (1019 e against 900 e) and gates nothing.
+Every row of the specification passes at every corner of the release run, and the pulse rows also hold at the nine crossings and over the pulse grid of `doc/crossings.rst` (`make crossings` and `make pulse-grid` at commit `ee26ac1`). The release bars fail on the items of `signoff/pending`, so no release is cut yet. The stretch row `enc_10pf_stretch` is missed at ff_hot (997 e against 900 e) and gates nothing.
 
 ## Layout
 
