@@ -1242,8 +1242,7 @@ Peaking time under 38 ns at 5 pF when cold
    70 C peaked after up to 69.6 ns (ff, 1.08 V, wcs passives) against
    65 ns. These come from the pulse grid (``signoff sim -j 7
    benches/crossings/pulse_grid.toml pulse`` on commit ``2515c89`` with
-   the grid configuration added,
-   extracted core). The locked corners never pair the cold end with typical
+   the grid configuration added, extracted core). The locked corners never pair the cold end with typical
    or fast transistors and typical or bcs passives, and the pulse bench
    had only run with the other channels moving, which adds about 2 ns at
    5 pF and 3.5 ns at 20 pF.
@@ -1262,8 +1261,9 @@ Peaking time under 38 ns at 5 pF when cold
    (XMNC 120/1 um, XML2 150/2 um) the open-loop gain at 10 MHz rose from
    39.7 to 49.0 dB at ff_hot (``preamp_gain`` deck with its AC sweep read
    at 10 MHz, schematic). Both cascodes now keep their W/L, so their
-   headroom is unchanged, at 180/1.5 and 300/1 um. At tt, 1.08 V, 70 C and
-   20 pF the 10 to 90 % rise of ``pre`` went from 35.5 to 25.0 ns, and the
+   headroom is unchanged, at 180/1.5 and 300/1 um. For a lone hit at tt,
+   1.08 V, 70 C and 20 pF the 10 to 90 % rise of ``pre`` went from 35.5
+   to 25.0 ns, and the
    spread over the corners of the attempts below from 35.6 to 24.2 ns. The
    shaper load then went from 6/6 to 8.45/8.45 um (about 0.85 pF), which
    moves the cold end up by 6.8 ns and the hot end by 8.2 ns. The
@@ -1276,8 +1276,8 @@ Peaking time under 38 ns at 5 pF when cold
    benches/crossings/pulse_grid.toml pulse --corner CORNER --at cdet=C
    --at copy_hold=H``, extracted core). The cold end is the lone hit at
    5 pF at ff, 1.32 V, -20 C with bcs passives, and the hot end the worst
-   of tt, ss and ff with wcs at 1.08 V and 70 C and ff_hot, at 20 pF with
-   every channel hit.
+   at 20 pF with every channel hit of tt, ss with wcs and ff with wcs
+   passives at 1.08 V and 70 C, tt at 1.32 V and 70 C, and ff_hot.
 
    ==================================================  ========  ========
    change                                              cold end  hot end
@@ -1301,13 +1301,15 @@ Peaking time under 38 ns at 5 pF when cold
    window. Every bias current proportional to temperature lost gain when
    hot (32.1 mV/MIP at ss, 1.08 V, 70 C and 20 pF). XML2 at 150/2 um sat
    too close to triode in the 0.25 V between ``vdd`` and ``pre``, and the
-   open-loop gain fell to 64.4 dB. A longer shaper resistor instead of the
-   heavier load moved the cold end by 1.8 ns and the hot end by 2.7 ns,
-   while the load moves them by about the same amount. A larger Cfs barely
+   open-loop gain fell to 64.4 dB. With XMNC at 240/2 um and XML2 at
+   300/1 um, a shaper resistor 20 % longer moved the cold end by 1.8 ns
+   and the hot end by 2.7 ns, while a load of 7.5/7.5 instead of 6/6 um
+   moved them by 4.1 and 4.5 to 4.9 ns. A larger Cfs barely
    moved the peaking time, because the shaper's own loop speeds up with it.
 
-   The heavier load raises the shaper's Q from 0.60 to 0.74 at tt (model
-   fits), so a little ringing adds to the Rf Cf undershoot. At 20 pF it
+   The heavier load raises the shaper's Q from 0.64 to 0.74 at tt (model
+   fits at commit ``2515c89`` and on the tree of ``ee26ac1``), so a little
+   ringing adds to the Rf Cf undershoot. At 20 pF it
    went from 9.8 to 14.1 % at tt and from 14.2 to 20.3 % at ff_hot, and a
    hit 300 ns after another now reads 7.9 and 8.5 % low instead of 7.5 and
    7.9 % (``pileup`` at tt and ff_hot, commit ``2515c89`` against the tree
