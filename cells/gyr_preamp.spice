@@ -18,10 +18,10 @@ XRFN nbias nsg vss rhigh w=0.5u l=74u $ 200k
 XMFN vss nsg vss vss sg13_lv_nmos w=280u l=5u ng=28 ad=53p as=53p pd=290u ps=290u $ 15 pF, inverted
 
 * degenerated fold sink and cascode
-* Both cascodes keep the W/L that their headroom needs but no more length
-* than the gain row asks. The drain capacitance on pre and the cascode's
-* gate capacitance on fold set the rise at 20 pF, and with it the long end
-* of the peaking time.
+* Both cascodes keep the W/L that their headroom asks for, with no more
+* length than the open-loop gain needs. Their drain capacitance on pre and
+* the NMOS cascode's gate on fold set the rise at 20 pF, and with it the
+* long end of the peaking time.
 XMNS fold nsg nsink vss sg13_lv_nmos w=888u l=1u ng=37 ad=169p as=169p pd=896u ps=896u $ 37 units, 370 uA
 XRNS nsink vss vss rppd w=37u l=134u $ 37 parallel units, 0.35 V for low current noise
 XMNC pre ipre_n fold vss sg13_lv_nmos w=180u l=1.5u ng=9 ad=34p as=34p pd=185u ps=185u $ W/L 120 for low Vgs, short for a fast fold node
