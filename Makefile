@@ -80,12 +80,12 @@ build/crossings/%.log:
 	-signoff sim -j 1 --out build/crossings/$(subst .,/,$*) benches/crossings/crossings.toml \
 	  $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1
 
-# gain and peaking time at every crossing of 1.08 and 1.32 V with -20 and
-# 70 C, for tt, ss and ff transistors with their own passives and for ss
-# and ff with the passives set against them, a lone hit beside a hit on
-# every channel, three runs at a time, then the grid table of
-# doc/crossings.rst
-GRID_CORNERS := tt ss_cold ff_hot $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' benches/crossings/pulse_grid.toml)
+# gain and peaking time at the locked corners, the crossings and every
+# crossing of 1.08 and 1.32 V with -20 and 70 C for tt, ss and ff
+# transistors with their own passives and for ss and ff with the passives
+# set against them, a lone hit beside a hit on every channel, three runs at
+# a time, then the grid table of doc/crossings.rst
+GRID_CORNERS := $(shell python3 benches/crossings/tables.py --grid-corners)
 GRID_LOGS := $(foreach corner,$(GRID_CORNERS),build/pulse_grid/pulse.$(corner).log)
 
 pulse-grid: gds model

@@ -99,11 +99,18 @@ def test_grid_garbled_log_is_listed(tmp_path):
     assert len(failures) == 1 and "no row was judged" in failures[0]
 
 
-def test_grid_corners_start_with_the_locked_ones():
-    names = [corner["name"] for corner in tables.grid_corners()]
+def test_grid_corners_follow_the_includes():
+    names = [corner["name"] for corner in tables.all_corners()]
+    crossings = tables.crossings()
     assert names[:3] == ["tt", "ss_cold", "ff_hot"]
-    assert len(names) == len(set(names)) == 21
-    assert {"ff_high_cold", "ss_high_hot", "ss_bcs_high_cold", "ff_wcs_low_hot"} <= set(names)
+    assert names[3:3 + len(crossings)] == crossings
+    assert len(names) == len(set(names)) == 25
+    assert {"ff_high_cold", "ss_high_hot", "ss_bcs_high_cold", "ff_wcs_low_hot", "sf_low_cold"} <= set(names)
+
+
+def test_configuration_without_include(tmp_path):
+    path = write(tmp_path, "alone.toml", '[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    assert [corner["name"] for corner in tables.all_corners(path)] == ["x"]
 
 
 def test_grid_block_has_its_own_markers():

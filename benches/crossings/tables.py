@@ -11,9 +11,9 @@ GRID_BEGIN = ".. grid begin"
 GRID_END = ".. grid end"
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
 CONFIGURATION = os.path.join(HERE, "crossings.toml")
 GRID = os.path.join(HERE, "pulse_grid.toml")
-LIMITS = os.path.join(HERE, "..", "..", "signoff", "gyrstrip.limits.toml")
 
 # Rows of the pulse grid, the hit on every channel first
 GRID_ROWS = ("peaking_time", "peaking_time_lone_hit", "charge_gain", "charge_gain_lone_hit")
@@ -93,23 +93,30 @@ def crossings(path=CONFIGURATION):
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
-def bench_table(folder, bench):
-    title, blocks = BENCHES[bench]
-    lines = [title, "~" * len(title), "", f"Stands for {blocks}.", ""]
+def read_logs(folder, bench, corners):
+    """Each corner's rows and runs from BENCH.CORNER.log (None where it gave none), the row
+    names in order of appearance with their limits, and the corners without figures."""
     names, limits, body, failures = [], {}, [], []
-    for crossing in crossings():
-        path = os.path.join(folder, f"{bench}.{crossing}.log")
+    for corner in corners:
+        path = os.path.join(folder, f"{bench}.{corner}.log")
         try:
             rows, runs = read_log(path)
         except (OSError, LogError) as error:
-            failures.append(f"{crossing}: {error}")
-            body.append((crossing, None, None))
+            failures.append(f"{corner}: {error}")
+            body.append((corner, None, None))
             continue
         for name, row in rows.items():
             if name not in names:
                 names.append(name)
             limits[name] = f"{row['limit']} {row['unit']}"
-        body.append((crossing, rows, runs))
+        body.append((corner, rows, runs))
+    return body, names, limits, failures
+
+
+def bench_table(folder, bench):
+    title, blocks = BENCHES[bench]
+    lines = [title, "~" * len(title), "", f"Stands for {blocks}.", ""]
+    body, names, limits, failures = read_logs(folder, bench, crossings())
     extra = ["vdd_pre_ua", "vdd_ua"] if bench == "power" else []
     if bench in REFERENCE_ONLY:
         header = ["crossing"] + [f"{name} ({limits[name]} at tt only)" for name in names] + extra
@@ -150,41 +157,30 @@ def tables(folder):
     return lines, failures
 
 
-def grid_corners(grid=GRID, limits=LIMITS):
-    """The locked corners and the grid's own, as their TOML tables."""
+def all_corners(path=GRID):
+    """The corners of a configuration, those of its included files first, as their TOML tables."""
+    with open(path, "rb") as handle:
+        configuration = tomllib.load(handle)
     corners = []
-    for path in (limits, grid):
-        with open(path, "rb") as handle:
-            corners += tomllib.load(handle)["corner"]
-    return corners
+    if "include" in configuration:
+        corners += all_corners(os.path.join(ROOT, configuration["include"]))
+    return corners + configuration.get("corner", [])
 
 
 def grid_table(folder, corners):
     """Gain and peaking time at every corner of the grid, from pulse.CORNER.log."""
-    body, limits, failures = [], {}, []
-    for corner in corners:
-        name = corner["name"]
-        conditions = [name, corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
-                      corner.get("res", "typical")]
-        path = os.path.join(folder, f"pulse.{name}.log")
-        try:
-            rows, _runs = read_log(path)
-        except (OSError, LogError) as error:
-            failures.append(f"{name}: {error}")
-            body.append(conditions + ["no result"] * len(GRID_ROWS))
-            continue
-        line = conditions
+    body, _names, limits, failures = read_logs(folder, "pulse", [corner["name"] for corner in corners])
+    table = []
+    for corner, (_name, rows, _runs) in zip(corners, body):
+        line = [corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
+                corner.get("res", "typical")]
         for row_name in GRID_ROWS:
-            row = rows.get(row_name)
-            if row is None:
-                line.append("no result")
-                continue
-            limits[row_name] = f"{row['limit']} {row['unit']}"
-            line.append(f"{span(row)} {row['verdict']}")
-        body.append(line)
+            row = rows.get(row_name) if rows else None
+            line.append(f"{span(row)} {row['verdict']}" if row else "no result")
+        table.append(line)
     header = ["corner", "process", "supply", "temp", "passives"]
     header += [f"{row} ({limits[row]})" if row in limits else row for row in GRID_ROWS]
-    lines = grid(header, body)
+    lines = grid(header, table)
     for failure in failures:
         lines += ["", f"No figures came from {failure}."]
     lines += ["", "Command, for each corner::", "",
@@ -205,6 +201,9 @@ def replace_block(document, lines, begin=BEGIN, end_marker=END):
 
 
 def main(arguments):
+    if arguments == ["--grid-corners"]:
+        print(" ".join(corner["name"] for corner in all_corners()))
+        return 0
     pulse_grid = arguments[:1] == ["--grid"]
     if pulse_grid:
         arguments = arguments[1:]
@@ -214,7 +213,7 @@ def main(arguments):
     folder, path = arguments
     try:
         if pulse_grid:
-            lines, failures = grid_table(folder, grid_corners())
+            lines, failures = grid_table(folder, all_corners())
             markers = (GRID_BEGIN, GRID_END)
         else:
             lines, failures = tables(folder)
