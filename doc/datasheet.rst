@@ -56,9 +56,8 @@ VCON, far beyond the largest hit, and the slow loop then hands the current
 over to MC3, while the output baseline is back within 10 mV in under
 20 us. Until then ``pre`` sits at its low rail and ``out`` carries false
 pulses of up to full scale, so no reading in that time is valid. After a
-0 to 5 uA step with a 10 ns edge, ``out`` swings by 434 to 560 mV and
-settles within 10 mV of its baseline 6.2 to 8.4 us after the step at tt,
-11.0 to 17.3 us at ss_cold and 2.7 to 3.8 us at ff_hot, for 5 to 20 pF
+0 to 5 uA step with a 10 ns edge ``out`` swings by 434 to 560 mV, and the
+row ``baseline_settle`` gives the time until it is back within 10 mV
 (``baseline`` bench in the CI run named under Runs, extracted core). A
 large hit also drives the fast sink, which takes its charge off
 ``in`` within a few hundred nanoseconds. The booster that speeds the
@@ -446,29 +445,12 @@ not cancelled, so it reaches the shaper's differentiation as a slow tail
 of the other sign, and the loop's Q adds a little ringing. After its peak
 a lone hit therefore falls below its baseline and returns over about a
 microsecond, and a hit that lands in that undershoot reads low by its
-depth there. The ``pileup`` bench reads both at 5, 10 and 20 pF (CI run
-named under Runs, extracted core, and the Q and the decay from that run's
-model fits):
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - tt
-     - ss_cold
-     - ff_hot
-     - limit
-   * - ``undershoot``, deepest excursion below the baseline after a lone
-       1 MIP hit, in % of its peak
-     - 13.9 to 14.1
-     - 9.19 to 9.96
-     - 20.2 to 20.3
-     - 2
-   * - ``pileup_300ns``, error of a 1 MIP hit 300 ns after another, in %
-     - 7.71 to 7.94
-     - 8.21 to 8.53
-     - 8.08 to 8.50
-     - 3
+depth there. The ``pileup`` bench reads both at 5, 10 and 20 pF, as the
+rows ``undershoot`` (the deepest excursion below the baseline after a lone
+1 MIP hit, in % of its peak) and ``pileup_300ns`` (the error of a 1 MIP
+hit 300 ns after another) of the specification table. The undershoot is
+deepest at ff_hot, where the loop's Q is highest (Q and decay from the
+model fits of the CI run named under Runs).
 
 Both rows are the project's own and stand open. Cancelling the tail with
 a pole-zero network met them, but the network passed every slow move of
@@ -483,29 +465,11 @@ A hit far beyond the linear range takes ``pre`` past the fast path's edge,
 and the fast sink takes its charge off ``in``. The booster waits about
 1 us before it follows the fast sink, so C1 stays nearly where it was.
 The ``large_hit`` bench puts hits of 100 MIP on 1 uA of settled leakage at
-10 pF and follows each with 1 MIP check hits (CI run named under Runs,
-extracted core):
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - tt
-     - ss_cold
-     - ff_hot
-     - limit
-   * - ``large_hit_false_pulse``, largest excursion of ``out`` above its
-       baseline after the hit has ended, in MIP
-     - 0.046
-     - 0.075
-     - 0.080
-     - 0.2
-   * - ``large_hit_recovery``, delay after the hit from which every check
-       hit reads within 5 %, in us
-     - 3.0
-     - 5.0
-     - 2.5
-     - 3
+10 pF and follows each with 1 MIP check hits. Its rows in the
+specification table are ``large_hit_false_pulse``, the largest excursion
+of ``out`` above its baseline after the hit has ended, in MIP, and
+``large_hit_recovery``, the delay after the hit from which every check
+hit reads within 5 %.
 
 The recovery is missed at ss_cold, where ``pre`` returns from the fast
 path's edge with the Rf Cf constant (design failure note "False pulse
@@ -745,45 +709,17 @@ Open items
 Each open item is listed in ``signoff/pending`` with its reason and stays
 printed by CI. Every row of the specification is met at the three corners
 and at every crossing run outside CI. Five of the project's own rows stay
-open, with these figures in the CI run named under Runs:
+open, with status fail in the specification table:
 
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - tt
-     - ss_cold
-     - ff_hot
-     - limit
-   * - ``supply_rejection_vdd_pre`` (section Supply rejection), MIP/mV
-     - 0.147
-     - 0.238
-     - 0.131
-     - 0.1
-   * - ``supply_rejection_vdd``, MIP/mV
-     - 0.125
-     - 0.164
-     - 0.119
-     - 0.1
-   * - ``large_hit_recovery`` (section Large hits), us
-     - 3.0
-     - 5.0
-     - 2.5
-     - 3
-   * - ``undershoot`` (section Pulse shape and pile-up), %
-     - 13.9 to 14.1
-     - 9.19 to 9.96
-     - 20.2 to 20.3
-     - 2
-   * - ``pileup_300ns``, %
-     - 7.71 to 7.94
-     - 8.21 to 8.53
-     - 8.08 to 8.50
-     - 3
+* ``supply_rejection_vdd_pre`` and ``supply_rejection_vdd`` (section
+  Supply rejection)
+* ``large_hit_recovery``, at ss_cold (section Large hits)
+* ``undershoot`` and ``pileup_300ns`` (section Pulse shape and pile-up)
 
 One planted fault is a listed miss. With the shaper's 0.85 pF load a Cfs
 drawn at half its width keeps the gain inside its window (52.3 to
-66.4 mV/MIP), so no pulse row catches it, while a second planted fault on
+66.4 mV/MIP in the fault run of the CI run named under Runs), so no pulse
+row catches it, while a second planted fault on
 the shaper's load is caught.
 
 The stretch row ``enc_10pf_stretch`` is missed at ff_hot (997 e against
