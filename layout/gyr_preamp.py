@@ -38,8 +38,10 @@ for y in (2.5, 15.0):
 for y in (27.5, 40.0):
     mos(draw, "nmos", 2.0, y, 100, 5, 10, d="vss", g="ipre_n", s="vss")
 
-# substrate ties above the capacitor rows (latch-up distance)
+# Substrate ties above the capacitor rows and between the second and third,
+# so that every part of their N+ active lies within 20 um of a tie (LU.b).
 tap(draw, "ptap1", 0.5, 50.6, 189.0, "vss", 1.25)
+tap(draw, "ptap1", 0.5, 25.6, 173.5, "vss", 1.25, height=0.7)
 
 # vdd_pre decoupling onto the cascode gate, four rows
 for y in (2.5, 15.0, 27.5, 40.0):
@@ -74,6 +76,9 @@ mos(draw, "nmos", 387.5, 2.5, 24, 1, 1, d="nbias", g="nbias", s="nref")
 mos(draw, "nmos", 392.7, 2.5, 888, 1, 37, d="fold", g="nsg", s="nsink")
 mos(draw, "nmos", 447.6, 2.5, 72, 1, 3, d="pf", g="nsg", s="nfoll")
 mos(draw, "nmos", 455.6, 2.5, 180, 1.5, 9, d="pre", g="ipre_n", s="fold")
+# substrate tie over the sinks and the cascode, whose fingers reach 24 um
+# above the vss rail (LU.b)
+tap(draw, "ptap1", 383.8, 27.5, 90.2, "vss", 384.28, height=0.7)
 
 # bias resistors and gate filters above the sinks
 resistor(draw, "rhigh", 392.5, 30.0, 0.5, 147, "pbias", "psg")

@@ -91,7 +91,7 @@ The two cells of the core are drawn by `layout/gyr_preamp.py` and `layout/gyr_co
 | `gyr_comp` | 595 um | 55 um | 32,725 um2 |
 | core (both cells side by side) | 1503 um | 55 um | 82,665 um2 |
 
-In the preamplifier `in` enters on the left edge, and `pre`, `pf`, `fb`, `vcon` and the two bias pins leave on the right edge. From left to right the cell holds the cascode and sink gate bypass, the `vdd_pre` decoupling, the input device in its own ntap and ptap rings, the fold-sink degeneration with the reference and follower resistors beside it, the sink reference diode next to the sinks and the cascode (with the bias resistors and gate filters above them), the PMOS load with its reference diode under the two 4.2 pF units of the load gate filter, and the feedback network, where the replica XMRR sits beside XMRF under Cf. The start-up switches of the gate filters and their timer device share a vdd well above the replica, and the timer's two inverters close the cell at the right end above the 0.34 pF timer capacitor XCST, beside XRSL and the 1 pF XCRL that slow the release edge of the filter start.
+In the preamplifier `in` enters on the left edge, and `pre`, `pf`, `fb`, `vcon` and the two bias pins leave on the right edge. From left to right the cell holds the cascode and sink gate bypass, the `vdd_pre` decoupling, the input device in its own ntap and ptap rings, the fold-sink degeneration with the reference and follower resistors beside it, the sink reference diode next to the sinks and the cascode (with the bias resistors and gate filters above them), the PMOS load with its reference diode under the two 4.2 pF units of the load gate filter, and the feedback network, where the replica XMRR sits beside XMRF under Cf. The start-up switches of the gate filters and their timer device share a vdd well above the replica, and the timer's two inverters close the cell at the right end above the 0.34 pF timer capacitor XCST, beside XRSL and the 1 pF XCRL that slow the release edge of the filter start. Substrate ties run along the `vss` rail, between the second and third bypass rows, above the bypass rows and over the sinks and the cascode, so that every part of the N+ active outside NWell lies within 20 um of a tie (the kit's rule LU.b).
 
 In the compensation `isink` leaves on the left edge, towards the input, and `pre`, `vcon` and `icomp` enter on the right edge. The devices stand in one row along the bottom with the poly resistors above them, and the three C1 units (98 by 45 um each) cover the left half of the cell with their bottom plates on `vss`. From left to right the row holds:
 
