@@ -231,7 +231,7 @@ Open items).
    * - baseline_shift
      - ≤ 10 mV
      - 0.0791 to 0.164
-     - 0.096 to 2.92
+     - 0.0958 to 2.92
      - 0.0239 to 0.0241
      - transistors, core extracted
      - pass
@@ -244,16 +244,16 @@ Open items).
      - pass
    * - startup_settle
      - ≤ 20 us
-     - 4.11 to 4.6
-     - 6.93 to 10.4
-     - 0.245 to 1.67
+     - 4.11 to 4.61
+     - 6.94 to 10.4
+     - 0.242 to 1.67
      - transistors, core extracted
      - pass
    * - startup_settle_ramps
      - ≤ 20 us
      - 0 to 7.29
      - 0 to 13.7
-     - 0 to 4.15
+     - 0 to 4.14
      - transistors, core extracted
      - pass
    * - startup_settle_low_leakage
@@ -265,7 +265,7 @@ Open items).
      - pass
    * - preamp_phase_margin
      - ≥ 55 deg
-     - 73.6 to 91.3
+     - 73.5 to 91.3
      - 72 to 98.6
      - 74.5 to 93.5
      - transistors, core extracted
@@ -321,7 +321,7 @@ Open items).
      - pass
    * - model_agreement
      - ≤ 3 %
-     - 0.703
+     - 0.721
      - 0.676
      - 0.262
      - model, fitted to the blocks, against the transistor channel
@@ -392,7 +392,7 @@ Open items).
    * - pileup_300ns
      - ≤ 3 %
      - 7.71 to 7.94
-     - 8.21 to 8.53
+     - 8.22 to 8.53
      - 8.08 to 8.5
      - transistors, core extracted
      - fail
@@ -734,12 +734,17 @@ Runs
    * - figures
      - run
      - source
-   * - specification table, loop ratios, the settling and swing after a
-       leakage step, the sections Pulse shape and pile-up and Large hits,
-       open items, curves
+   * - specification table
+     - ``bash .ci/run`` of commit ``19b5d6f`` on a clean clone with an
+       empty HOME (8 cores, 33 minutes), which ran ``signoff run`` on
+       both configurations
+     - transistors with the core extracted, and the model where marked
+   * - loop ratios, the settling and swing after a leakage step, the
+       sections Pulse shape and pile-up and Large hits, open items, curves
      - ``bash .ci/run`` of commit ``2a70c60`` on a clean clone with an
        empty HOME (8 cores, 23 minutes), which ran ``signoff run`` on
-       both configurations
+       both configurations; the layout of that commit had no substrate
+       ties between the bypass rows or over the sinks
      - transistors with the core extracted, and the model where marked
    * - records
      - ``make records`` at commit ``ec184a7``
@@ -748,5 +753,5 @@ Runs
      - ``make crossings`` and ``make pulse-grid`` at commit ``ee26ac1``
      - transistors with the core extracted
    * - layout picture
-     - ``make plot`` at commit ``ec184a7``
+     - ``make plot`` at commit ``19b5d6f``
      - the layout scripts

@@ -19,7 +19,7 @@ gyrstrip is one DC-coupled readout channel for silicon microstrip sensors, in IH
 
 The table is written by `python3 tools/results_table.py build/signoff/gyrstrip README.md` from the report of the `signoff run signoff/gyrstrip.toml` named below. Every row simulates the channel with both cells of the core, `gyr_preamp` and `gyr_comp`, extracted from their layouts by Magic (capacitance only), and the shaper, buffer and bias bank from their schematics with junction areas and estimated wire loads. The netlist column gives signoff's own name for the netlist of each row, which is "schematic" here because three blocks have no layout, and the run's notes list them. Each corner column gives the worst value there, or the range over the row's conditions (Cdet 5, 10 and 20 pF, leakage 0, 0.1, 1 and 5 uA, ramps of 1, 10 and 100 us, as the row names them). Stretch rows gate nothing. Three rows judge the behavioural model: `model_agreement` compares its 1 MIP peak with the transistor channel's, `loop_separation` holds the fitted compensation (C1/(Gm1 gm3 Rf) over Rf Cf at 5 uA), and `model_noise_agreement` its ENC against the transistors'. The rows from `leakage_fall_settle` on are the project's own: `leakage_fall_settle` holds a leakage falling from 5 uA to 0 to the 20 us of the baseline rows, the three `supply_rejection` rows hold a 1 mV step on each board path to 0.1 MIP, the two `large_hit` rows hold the false pulse and the recovery after a 100 MIP hit, and `undershoot` and `pileup_300ns` hold the pulse's undershoot and a hit 300 ns after another. Their failures are the open items of `signoff/pending`.
 
-The run is the `bash .ci/run` of commit `2a70c60` on a clean clone with an empty HOME (8 cores, 23 minutes). 107 pytest tests passed, `signoff/gyr_core.toml` gave SIGNOFF PASS and `signoff/gyrstrip.toml` SIGNOFF OPEN. Every row of the specification passed at every corner. What stands open is the six items of `signoff/pending`: five rows of the project's own (`supply_rejection_vdd_pre`, `supply_rejection_vdd`, `large_hit_recovery`, `undershoot` and `pileup_300ns`, each with status fail below) and one planted fault that the pulse rows no longer catch (a Cfs at half its width, a listed miss).
+The run is the `bash .ci/run` of commit `19b5d6f` on a clean clone with an empty HOME (8 cores, 33 minutes). 108 pytest tests passed, `signoff/gyr_core.toml` gave SIGNOFF PASS and `signoff/gyrstrip.toml` SIGNOFF OPEN. Every row of the specification passed at every corner. What stands open is the six items of `signoff/pending`: five rows of the project's own (`supply_rejection_vdd_pre`, `supply_rejection_vdd`, `large_hit_recovery`, `undershoot` and `pileup_300ns`, each with status fail below) and one planted fault that the pulse rows no longer catch (a Cfs at half its width, a listed miss).
 
 <!-- results begin -->
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
@@ -31,12 +31,12 @@ The run is the `bash .ci/run` of commit `2a70c60` on a clean clone with an empty
 | peaking_time | ≥ 38 and ≤ 65 ns | 45.7 to 58 | 45.2 to 55 | 44.5 to 57.1 | schematic | pass |
 | linearity | ≤ 2 % | 0.269 | 0.273 | 0.446 | schematic | pass |
 | linearity_4mip (stretch) | ≤ 2 % | 0.61 | 0.513 | 1.09 | schematic | stretch, gates nothing |
-| baseline_shift | ≤ 10 mV | 0.0791 to 0.164 | 0.096 to 2.92 | 0.0239 to 0.0241 | schematic | pass |
+| baseline_shift | ≤ 10 mV | 0.0791 to 0.164 | 0.0958 to 2.92 | 0.0239 to 0.0241 | schematic | pass |
 | baseline_settle | ≤ 20 us | 6.15 to 8.39 | 11 to 17.3 | 2.65 to 3.84 | schematic | pass |
-| startup_settle | ≤ 20 us | 4.11 to 4.6 | 6.93 to 10.4 | 0.245 to 1.67 | schematic | pass |
-| startup_settle_ramps | ≤ 20 us | 0 to 7.29 | 0 to 13.7 | 0 to 4.15 | schematic | pass |
+| startup_settle | ≤ 20 us | 4.11 to 4.61 | 6.94 to 10.4 | 0.242 to 1.67 | schematic | pass |
+| startup_settle_ramps | ≤ 20 us | 0 to 7.29 | 0 to 13.7 | 0 to 4.14 | schematic | pass |
 | startup_settle_low_leakage | ≤ 20 us | 4 | 6.53 | 2.93 | schematic | pass |
-| preamp_phase_margin | ≥ 55 deg | 73.6 to 91.3 | 72 to 98.6 | 74.5 to 93.5 | schematic | pass |
+| preamp_phase_margin | ≥ 55 deg | 73.5 to 91.3 | 72 to 98.6 | 74.5 to 93.5 | schematic | pass |
 | comp_phase_margin | ≥ 60 deg | 77.5 to 89.7 | 74.9 to 89.2 | 78.2 to 97.7 | schematic | pass |
 | fast_path_phase_margin | ≥ 60 deg | 75.1 to 79.5 | 67.9 to 79.9 | 70.4 to 76.3 | schematic | pass |
 | shaper_phase_margin | ≥ 60 deg | 75.8 | 82.8 | 70.5 | schematic | pass |
@@ -44,7 +44,7 @@ The run is the `bash .ci/run` of commit `2a70c60` on a clean clone with an empty
 | power | ≤ 1 mW | 0.64 | n/a | n/a | schematic | pass |
 | channel_function_tt | ≥ 35 and ≤ 70 mV | 51.4 | n/a | n/a | schematic | pass |
 | channel_function | ≥ 35 and ≤ 70 mV | 51.4 | 42.4 | 49.9 | schematic | pass |
-| model_agreement | ≤ 3 % | 0.703 | 0.676 | 0.262 | schematic | pass |
+| model_agreement | ≤ 3 % | 0.721 | 0.676 | 0.262 | schematic | pass |
 | leakage_fall_settle | ≤ 20 us | 10.6 to 13.5 | 10.8 to 13.2 | 5.91 to 7.48 | schematic | pass |
 | loop_separation | ≥ 4 times | 7.86 | 5.37 | 9.06 | schematic | pass |
 | model_noise_agreement | ≤ 10 % | 1.78 | 3.24 | 3.38 | schematic | pass |
@@ -54,18 +54,18 @@ The run is the `bash .ci/run` of commit `2a70c60` on a clean clone with an empty
 | large_hit_false_pulse | ≤ 0.2 MIP | 0.0462 | 0.0754 | 0.0796 | schematic | pass |
 | large_hit_recovery | ≤ 3 us | 3 | 5 | 2.5 | schematic | fail |
 | undershoot | ≤ 2 % | 13.9 to 14.1 | 9.19 to 9.96 | 20.2 to 20.3 | schematic | fail |
-| pileup_300ns | ≤ 3 % | 7.71 to 7.94 | 8.21 to 8.53 | 8.08 to 8.5 | schematic | fail |
+| pileup_300ns | ≤ 3 % | 7.71 to 7.94 | 8.22 to 8.53 | 8.08 to 8.5 | schematic | fail |
 <!-- results end -->
 
 The mismatch row is the share of 40 fixed-seed samples at ss_cold that hold the gain at 5 and 20 pF and keep `pre` within 60 mV of VCON at 5 uA, which the bench reaches by a leakage step from no leakage. All 40 samples passed, with offsets of 0.21 to 16.4 mV and gains of 40.9 to 49.5 mV/MIP. Power is read at the channel's own pins. The phase margins are the lower of two runs, with the 127 other channels on the shared rail moving with this one and held still. The open rows are listed with their reasons in `signoff/pending`, and `doc/design_review.rst` gives the review findings with the runs that cover them.
 
-The drawn core has its own configuration, `signoff/gyr_core.toml`, with DRC, LVS, extraction, one row on each cell alone and the planted layout fault. Its figures below come from the same CI run (commit `2a70c60`, SIGNOFF PASS) and from the extracted layouts:
+The drawn core has its own configuration, `signoff/gyr_core.toml`, with DRC, LVS, extraction, one row on each cell alone and the planted layout fault. Its figures below come from the same CI run (commit `19b5d6f`, SIGNOFF PASS) and from the extracted layouts:
 
 | check or row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | DRC, kit deck | 0 errors on both cells | | | 0 |
 | LVS | match (39 devices and 10 ports in `gyr_preamp`, 60 devices and 6 ports in `gyr_comp`) | | | match |
-| extracted wiring | 3258 fF in `gyr_preamp`, 1346 fF in `gyr_comp` | | | |
+| extracted wiring | 3270 fF in `gyr_preamp`, 1346 fF in `gyr_comp` | | | |
 | preamp_open_loop_gain, 100 Hz (extracted) | 68.2 dB | 67.8 dB | 67.3 dB | ≥ 66 dB |
 | comp_max_sink (extracted) | 22.9 uA | 17.4 uA | 27.5 uA | ≥ 5 uA |
 | planted layout fault (replica source on `fb`) | caught by LVS | | | caught |
