@@ -102,22 +102,23 @@ First layout open at fb and psg
    start 1 um inside the plates.
 
 Fingers more than 20 um from a substrate tie
-   The kit's latch-up rule LU.b asks that every part of the N+ active
-   outside NWell lie within 20 um of a substrate tie. With ties only along
-   the vss rail and above the capacitor rows, eight pieces of the
-   preamplifier were farther: the upper ends of the second gate bypass row
-   and the lower ends of the third (y 21.3 to 30.6 um, x 2 to 173.5 um), and
-   the upper ends of the 24 um sink fingers and the 20 um cascode fingers
-   (y 21.3 to 26.5 um, x 387.5 to 472.8 um), 1396 um2 in all. The kit deck
-   as signoff runs it flags only an active shape with no tie within 20 um
-   of any of its parts, so its drc passed. A 0.7 um ptap strip now runs
-   between the second and third bypass rows and another over the sinks and
-   the cascode, both tied to ``vss``. A KLayout region check of the drawn
-   cell (N+ active outside NWell, less the ptap grown by 20 um, and again
-   by 19 um) then leaves no part, in either cell of the core; that check is
-   not part of CI. ``signoff run signoff/gyr_core.toml --only drc,lvs,pex``
-   passes with the strips, and the same command gives 3270 fF of extracted
-   wiring in the preamplifier against 3258 fF before them.
+   The kit's latch-up rule LU.b asks that every part of the N+ active outside
+   NWell lie within 20 um of a substrate tie. With ties only along the vss
+   rail and above the capacitor rows, eight pieces of the drawn preamplifier
+   of commit ``2ca0eec`` were farther: the upper ends of the second gate
+   bypass row and the lower ends of the third (y 21.3 to 30.6 um, x 2 to
+   173.5 um), and the upper ends of the 24 um sink fingers and the 20 um
+   cascode fingers (y 21.3 to 26.5 um, x 387.5 to 472.8 um), 1396 um2 in all.
+   The kit deck as signoff runs it flags only an active shape with no tie
+   within 20 um of any of its parts, so its drc passed. A 0.7 um ptap strip
+   now runs between the second and third bypass rows and another over the
+   sinks and the cascode, both tied to ``vss``. A KLayout region check of the
+   drawn cell (N+ active outside NWell, less the ptap grown by 20 um, and
+   again by 19 um) then leaves no part, in either cell of the core; that
+   check is not part of CI. ``signoff run signoff/gyr_core.toml --only
+   drc,lvs,pex`` passes with the strips at commit ``19b5d6f``, and the same
+   command gives 3270 fF of extracted wiring in the preamplifier there
+   against 3258 fF at commit ``2ca0eec``.
 
 Loop bench stalled on the extracted preamplifier
    With the extracted cell in the channel, the loop bench at ss_cold, 20 pF

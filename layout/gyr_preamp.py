@@ -77,8 +77,8 @@ mos(draw, "nmos", 392.7, 2.5, 888, 1, 37, d="fold", g="nsg", s="nsink")
 mos(draw, "nmos", 447.6, 2.5, 72, 1, 3, d="pf", g="nsg", s="nfoll")
 mos(draw, "nmos", 455.6, 2.5, 180, 1.5, 9, d="pre", g="ipre_n", s="fold")
 # substrate tie over the sinks and the cascode, whose fingers reach 24 um
-# above the vss rail (LU.b)
-tap(draw, "ptap1", 383.8, 27.5, 90.2, "vss", 384.28, height=0.7)
+# above the vss rail (LU.b), tied on the vss drop of the follower resistor
+tap(draw, "ptap1", 383.8, 27.5, 90.2, "vss", xr + 3.0 + 134 + 0.28, height=0.7)
 
 # bias resistors and gate filters above the sinks
 resistor(draw, "rhigh", 392.5, 30.0, 0.5, 147, "pbias", "psg")
